@@ -1,0 +1,59 @@
+# bayside-mux
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/bayside_mux.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SAMPLES ?= 10
+
+.PHONY: all sources sim corners mc trim test check coil headroom timing div2-rate powerup crossings pending
+
+all: sources
+
+# generated PWL data of the prbs bench
+sources: benches/prbs_sources.inc
+benches/prbs_sources.inc: bayside/prbs.py
+	$(PYTHON) -m bayside.prbs $@
+
+sim: sources
+	$(SIGNOFF) sim $(CONFIG) prbs --corner tt
+
+corners: sources
+	$(SIGNOFF) sim $(CONFIG) prbs --corner tt,ss_hot,ss_cold,ff_cold
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss_hot,ff_cold
+
+mc:
+	$(SIGNOFF) sim $(CONFIG) trim dcd --samples 100
+
+trim:
+	$(PYTHON) -m bayside.trim_table --samples $(SAMPLES) --out build/trim/codes.csv
+
+test:
+	$(PYTHON) -m pytest -q
+
+coil:
+	$(PYTHON) -m bayside.coil_q
+
+headroom:
+	$(PYTHON) -m bayside.headroom
+
+timing:
+	$(PYTHON) -m bayside.timing
+
+div2-rate:
+	$(PYTHON) -m bayside.div2_rate
+
+powerup:
+	$(PYTHON) -m bayside.powerup
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# what CI runs: build from source, tests, then every configuration whole
+check:
+	$(PYTHON) -m bayside.prbs build/prbs_sources.inc
+	cmp build/prbs_sources.inc benches/prbs_sources.inc
+	$(PYTHON) -m pytest -q
+	$(PYTHON) -m bayside.coil_q
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@$(MAKE) --no-print-directory pending

@@ -1,0 +1,1 @@
+"""bayside-mux: measurement, trim search and bench drivers."""

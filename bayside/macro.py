@@ -1,0 +1,113 @@
+"""Decks of the whole macro for the command benches, run through signoff's header and netlist."""
+
+import os
+import re
+from pathlib import Path
+
+from . import spice
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+RAIL_FRACTION = 0.5
+SWING_NOMINAL = 0.3
+DATA_SWING = 0.25
+
+LATCHES = ("q1", "q2", "q3", "q4", "q5")
+
+
+class Setting:
+    """Where a command bench runs, from signoff's environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as error:
+            raise spice.SimulationError(f"signoff's environment lacks {error}") from None
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        self.runs = 0
+
+    def header_at(self, vdd, temp):
+        """The corner's models and mismatch draw at another supply and temperature."""
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", self.header)
+        text, more = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+        if count != 1 or more != 1:
+            raise spice.SimulationError("the header holds no single .temp and .param vdd line to set")
+        return text
+
+    def run(self, body, vdd, temp, name):
+        self.runs += 1
+        deck = f"* {name}\n{self.header_at(vdd, temp)}.include {self.netlist}\n.include {spice.ROOT}/cells/bayside_mux.sp\n{body}"
+        return spice.run(deck, self.folder, f"{name}")
+
+
+def pins(code, data0, data1, clock_high=False):
+    """Supplies, reference current, static codes and held inputs, as SPICE lines."""
+    bits = [(code >> index) & 1 for index in range(5)]
+    lines = [
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "iref vdd iref 100u",
+        "vsw0 sw0 0 0",
+        "vsw1 sw1 0 0",
+        "vsw2 sw2 0 {vdd}",
+        *(f"vt{index} t{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits)),
+        f"vckp ckp 0 {{vdd-{0 if clock_high else DATA_SWING}}}",
+        f"vckn ckn 0 {{vdd-{DATA_SWING if clock_high else 0}}}",
+    ]
+    for name, bit in (("d0", data0), ("d1", data1)):
+        lines += [f"v{name}p {name}p 0 {{vdd-{0 if bit else DATA_SWING}}}", f"v{name}n {name}n 0 {{vdd-{DATA_SWING if bit else 0}}}"]
+    lines += [
+        "xdut vdd vss ckp ckn d0p d0n d1p d1n outp outn iref sw0 sw1 sw2 t0 t1 t2 t3 t4 dckp dckn bayside_mux",
+        "rlinep outp vdd 50",
+        "rlinen outn vdd 50",
+        "cloadp outp 0 200f",
+        "cloadn outn 0 200f",
+        "cdckp dckp 0 50f",
+        "cdckn dckn 0 50f",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+STREAM = {"q1": 0, "q2": 0, "q3": 1, "q4": 1, "q5": 1}
+
+
+def nodesets(data0, data1, divider):
+    """Latch outputs at the held data, and the divider's state, so that no latch starts metastable."""
+    high, low = "{vdd}", f"{{vdd-{SWING_NOMINAL}}}"
+    lines = []
+    for latch in LATCHES:
+        value = (data0, data1)[STREAM[latch]]
+        plus, minus = (high, low) if value else (low, high)
+        lines.append(f".nodeset v(xdut.{latch}p)={plus} v(xdut.{latch}n)={minus}")
+    lines += [f".nodeset v(xdut.{node})={level}" for node, level in divider]
+    return "\n".join(lines) + "\n"
+
+
+# The divider's held state: M low with the clock low
+DIVIDER_HELD = []
+
+
+def held_offset(setting, code, vdd, temp, name):
+    """Mean of the differential output with both streams held at one and at zero."""
+    levels = []
+    for value in (1, 0):
+        body = pins(code, value, value) + nodesets(value, value, DIVIDER_HELD) + (
+            ".control\nop\n"
+            "let out = v(outp)-v(outn)\nprint out\n"
+            + "".join(f"let {latch} = v(xdut.{latch}p)-v(xdut.{latch}n)\nprint {latch}\n" for latch in LATCHES)
+            + ".endc\n")
+        found = spice.values(setting.run(body, vdd, temp, f"{name}_code{code}_data{value}"))
+        for latch in LATCHES:
+            state = found.get(latch)
+            if state is None or (state > 0) != bool(value) or abs(state) < RAIL_FRACTION * SWING_NOMINAL * 0.79:
+                raise spice.SimulationError(f"latch {latch} is not at its rail with data {value} at code {code}: {state}")
+        if "out" not in found:
+            raise spice.SimulationError(f"no output printed at code {code}")
+        levels.append(found["out"])
+    if not (levels[0] > 0 > levels[1]):
+        raise spice.SimulationError(f"the held output does not follow the data at code {code}: {levels}")
+    return (levels[0] + levels[1]) / 2

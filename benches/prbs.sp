@@ -1,0 +1,61 @@
+* prbs bench: whole macro at 10 Gb/s on PRBS7
+.include ../cells/bayside_mux.sp
+.include prbs_sources.inc
+
+* launch delay of the data after each even clock edge, so that bits centre on CKL's rise
+.param tlaunch=60p
+
+* supply, reference and codes
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vdata vdata 0 {vdd}
+iref vdd iref 100u
+vsw0 sw0 0 0
+vsw1 sw1 0 0
+vsw2 sw2 0 {vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd}
+
+* 10 GHz clock through 50 ohm, first rise at 100 ps
+vckp ckp_src vdata pulse(-0.25 0 90p 20p 20p 30p 100p)
+vckn ckn_src vdata pulse(0 -0.25 90p 20p 20p 30p 100p)
+rckp ckp_src ckp 50
+rckn ckn_src ckn 50
+
+* data through 50 ohm
+rd0p d0p_src d0p 50
+rd0n d0n_src d0n 50
+rd1p d1p_src d1p 50
+rd1n d1n_src d1n 50
+
+* macro, line and divided-clock load
+xdut vdd vss ckp ckn d0p d0n d1p d1n outp outn iref sw0 sw1 sw2 t0 t1 t2 t3 t4 dckp dckn bayside_mux
+rlinep outp vdd 50
+rlinen outn vdd 50
+cloadp outp 0 200f
+cloadn outn 0 200f
+cdckp dckp 0 50f
+cdckn dckn 0 50f
+
+* divider phase: M rises after even clock edges
+.include divider_phase.inc
+
+.option method=gear reltol=1e-4
+.tran 0.5p 16.6n
+.save v(outp) v(outn) v(xdut.mp) v(xdut.mn) v(xdut.vbn) v(xdut.vbns) i(vvdd)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let outp = v(outp)
+let outn = v(outn)
+let mp = v(xdut.mp)
+let mn = v(xdut.mn)
+let vbn = v(xdut.vbn)
+let vbns = v(xdut.vbns)
+let ivdd = i(vvdd)
+wrdata prbs.txt outp outn mp mn vbn vbns ivdd
+.endc

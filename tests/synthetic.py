@@ -1,0 +1,53 @@
+"""Synthetic records with known answers for the measurement tests."""
+
+import numpy as np
+
+from bayside import prbs
+
+STEP = 0.25e-12
+
+
+def select_signal(time, tck0=prbs.TCK0, ui=prbs.UI, delay=30e-12, odd=False):
+    """M as a square wave that rises after even clock edges (after odd ones when odd)."""
+    passed = np.floor((time - tck0 - delay) / ui).astype(int)
+    high = (passed >= 0) & ((passed % 2 == 0) != odd)
+    return np.where(high, 0.15, -0.15)
+
+
+def output(time, serial, amplitude=0.2, delay=60e-12, rise=30e-12, fall=30e-12, slow=None, tck0=prbs.TCK0, ui=prbs.UI, select_delay=30e-12):
+    """Differential output: UI n starts at the select edge after clock edge n plus delay, carrying bit n-1.
+
+    Edges are linear ramps of the given full durations. slow = (UI index, duration) makes one edge slower."""
+    value = np.full_like(time, -amplitude)
+    previous = 0
+    for index in range(1, len(serial) + 1):
+        start = tck0 + index * ui + select_delay + delay
+        if start > time[-1]:
+            break
+        bit = serial[index - 1]
+        if bit != previous:
+            duration = rise if bit else fall
+            if slow is not None and slow[0] == index:
+                duration = slow[1]
+            target = amplitude if bit else -amplitude
+            ramp = np.clip((time - start) / duration, 0, 1)
+            value = np.where(time >= start, (1 - ramp) * (-target) + ramp * target, value)
+        previous = bit
+    return value
+
+
+def record(serial, stop=16.6e-9, odd=False, current=-0.035, vbn_end=0.5, **options):
+    time = np.arange(0.0, stop, STEP)
+    select = select_signal(time, odd=odd)
+    differential = output(time, serial, **options)
+    vbn = np.linspace(0.5, vbn_end, len(time))
+    return {
+        "time": time,
+        "outp": 1.1 + differential / 2,
+        "outn": 1.1 - differential / 2,
+        "mp": 0.9 + select / 2,
+        "mn": 0.9 - select / 2,
+        "vbn": vbn,
+        "vbns": np.full_like(time, 0.6),
+        "ivdd": np.full_like(time, current),
+    }
