@@ -32,7 +32,7 @@ def distortion(time, differential, start=START):
 def clock_lines():
     """The 10 GHz clock through 50 ohm with 20 ps edges, low before its first rise."""
     swing = macro.DATA_SWING
-    edge, period, first = prbs.EDGE, prbs.UI, prbs.TCK0 - prbs.EDGE / 2
+    edge, period, first = prbs.EDGE, prbs.UI, prbs.FIRST_EDGE - prbs.EDGE / 2
     width = period / 2 - edge
     return (f"vckp ckp_src 0 pulse({{vdd-{swing}}} {{vdd}} {first} {edge} {edge} {width} {period})\n"
             f"vckn ckn_src 0 pulse({{vdd}} {{vdd-{swing}}} {first} {edge} {edge} {width} {period})\n"
@@ -41,7 +41,7 @@ def clock_lines():
 
 def transient(setting, code, data0, data1):
     body = macro.pins(code, data0, data1).replace("vckp ckp 0", "* vckp").replace("vckn ckn 0", "* vckn")
-    body += clock_lines() + macro.nodesets(data0, data1, macro.DIVIDER_HELD)
+    body += clock_lines() + macro.nodesets(data0, data1)
     body += (f".option method=gear reltol=1e-4\n.tran 0.5p {STOP}\n.save v(outp) v(outn)\n.control\nrun\n"
              "set wr_singlescale\nset wr_vecnames\nlet diff = v(outp)-v(outn)\nwrdata dcd.txt diff\n.endc\n")
     setting.run(body, setting.vdd, setting.temp, f"dcd_{data0}{data1}")

@@ -50,10 +50,13 @@ def crossings(time, value, level=0.0):
     return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
 
 
-def select_edges(time, select, tck0, ui):
-    """M's edges and the clock edge that each follows. M must rise only after even clock edges."""
+SETTLE = 1e-9
+
+
+def select_edges(time, select, tck0, ui, settle=SETTLE):
+    """M's edges after its start-up and the clock edge that each follows. M must rise only after even clock edges."""
     times, signs = crossings(time, select)
-    times, signs = times[times > tck0], signs[times > tck0]
+    times, signs = times[times > settle], signs[times > settle]
     if len(times) < 4:
         raise MeasureError("the divider's output does not toggle")
     if np.any(np.abs(np.diff(times) - ui) > ui / 2):
@@ -64,16 +67,16 @@ def select_edges(time, select, tck0, ui):
     return times, triggers
 
 
-def eye(time, differential, edges, triggers, serial, start=START, ui=prbs.UI):
+def eye(time, differential, edges, triggers, serial, start=START, ui=prbs.UI, latency=prbs.LATENCY):
     """Widest opening over the sampling phase, with each UI compared to the bit that its select edge fixes."""
     end = time[-1]
-    chosen = (edges >= start) & (edges + 3 * ui <= end) & (triggers >= 1)
+    chosen = (edges >= start) & (edges + 3 * ui <= end) & (triggers >= latency)
     if chosen.sum() < MIN_BITS:
         raise MeasureError(f"only {int(chosen.sum())} bits in the record, fewer than {MIN_BITS}")
-    if triggers[chosen].max() > len(serial):
+    if triggers[chosen].max() - latency >= len(serial):
         raise MeasureError("the record is longer than the bit pattern")
     starts = edges[chosen]
-    expected = np.array(serial)[triggers[chosen] - 1].astype(bool)
+    expected = np.array(serial)[triggers[chosen] - latency].astype(bool)
     if expected.all() or not expected.any():
         raise MeasureError("the compared bits are all equal")
     best = None

@@ -75,7 +75,7 @@ def pins(code, data0, data1, clock_high=False):
 STREAM = {"q1": 0, "q2": 0, "q3": 1, "q4": 1, "q5": 1}
 
 
-def nodesets(data0, data1, divider):
+def nodesets(data0, data1):
     """Latch outputs at the held data, and the divider's state, so that no latch starts metastable."""
     high, low = "{vdd}", f"{{vdd-{SWING_NOMINAL}}}"
     lines = []
@@ -83,19 +83,18 @@ def nodesets(data0, data1, divider):
         value = (data0, data1)[STREAM[latch]]
         plus, minus = (high, low) if value else (low, high)
         lines.append(f".nodeset v(xdut.{latch}p)={plus} v(xdut.{latch}n)={minus}")
-    lines += [f".nodeset v(xdut.{node})={level}" for node, level in divider]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + DIVIDER_PHASE.read_text()
 
 
-# The divider's held state: M low with the clock low
-DIVIDER_HELD = []
+# The divider's state with the clock held low, shared with the prbs bench
+DIVIDER_PHASE = spice.ROOT / "benches/divider_phase.inc"
 
 
 def held_offset(setting, code, vdd, temp, name):
     """Mean of the differential output with both streams held at one and at zero."""
     levels = []
     for value in (1, 0):
-        body = pins(code, value, value) + nodesets(value, value, DIVIDER_HELD) + (
+        body = pins(code, value, value) + nodesets(value, value) + (
             ".control\nop\n"
             "let out = v(outp)-v(outn)\nprint out\n"
             + "".join(f"let {latch} = v(xdut.{latch}p)-v(xdut.{latch}n)\nprint {latch}\n" for latch in LATCHES)

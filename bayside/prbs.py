@@ -4,8 +4,12 @@ import argparse
 from pathlib import Path
 
 UI = 100e-12
-TCK0 = 100e-12
+# first clock rise of the benches; M first rises after the next one, which counts as edge 0
+FIRST_EDGE = 20e-12
+TCK0 = FIRST_EDGE + UI
 BITS = 200
+# serial bit n leaves in the UI that starts at the select edge after clock edge n + LATENCY
+LATENCY = 3
 EDGE = 20e-12
 SWING = 0.25
 

@@ -2,8 +2,8 @@
 .include ../cells/bayside_mux.sp
 .include prbs_sources.inc
 
-* launch delay of the data after each even clock edge, so that bits centre on CKL's rise
-.param tlaunch=60p
+* launch delay of the data, so that each bit centres on the fall of CKL after an odd clock edge
+.param tlaunch=220p
 
 * supply, reference and codes
 vvdd vdd 0 {vdd}
@@ -19,9 +19,9 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 {vdd}
 
-* 10 GHz clock through 50 ohm, first rise at 100 ps
-vckp ckp_src vdata pulse(-0.25 0 90p 20p 20p 30p 100p)
-vckn ckn_src vdata pulse(0 -0.25 90p 20p 20p 30p 100p)
+* 10 GHz clock through 50 ohm, first rise at 20 ps so that div2 leaves its initial state at once
+vckp ckp_src vdata pulse(-0.25 0 10p 20p 20p 30p 100p)
+vckn ckn_src vdata pulse(0 -0.25 10p 20p 20p 30p 100p)
 rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 

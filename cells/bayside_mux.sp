@@ -5,24 +5,27 @@
 xbias VDD VSS IREF SW0 SW1 SW2 VBN VBNS bias
 
 * clock input buffer and divider
-xckin VDD VSS CKP CKN CIP CIN VBN TCKIN LCKINP LCKINN ckbuf itail=3m
-xdiv VDD VSS CIP CIN MP MN VBN TDIV LMP LMN LSP LSN div2
+xckin VDD VSS CKP CKN CIP CIN VBN TCKIN LCKINP LCKINN ckbuf itail=5m shift=0.12 swing=0.5 rcoil=12.5 wpair=120u ngpair=24
+xdiv VDD VSS CIP CIN MP MN VBN TDIV LMP LMN LSP LSN div2 imaster=6m swing=0.35
 
 * latch clock buffers
-xcklat1 VDD VSS MP MN CL1P CL1N VBN TCKL1 LCKL1P LCKL1N ckbuf itail=1m
-xcklat2 VDD VSS CL1P CL1N CKLP CKLN VBN TCKL2 LCKL2P LCKL2N ckbuf itail=2.5m
+xcklat1 VDD VSS MP MN CL1P CL1N VBN TCKL1 LCKL1P LCKL1N ckbuf itail=1m shift=0.05 swing=0.3 rcoil=13.5 wpair=12u ngpair=4
+xcklat2 VDD VSS CL1P CL1N CKLP CKLN VBN TCKL2 LCKL2P LCKL2N ckbuf itail=4m shift=0.25 swing=0.3 rcoil=20.3 wpair=50u ngpair=10
 
 * divided clock out
-xckdck VDD VSS CKLP CKLN DCKP DCKN VBN TDCK LDCKP LDCKN ckbuf itail=1m
+xckdck VDD VSS CKLP CKLN DCKP DCKN VBN TDCK LDCKP LDCKN ckbuf itail=1m shift=0.05 swing=0.3 rcoil=10.9 wpair=16u ngpair=4
 
 * D0 path: flip-flop
-xl1 VDD VSS D0P D0N CKLN CKLP Q1P Q1N LQ1P LQ1N VBN latch
-xl2 VDD VSS Q1P Q1N CKLP CKLN Q2P Q2N LQ2P LQ2N VBN latch
+* The latches sample on CKL's fall, half a select period after M's rise, because clock
+* buffering and clock-to-Q then land each retimed edge early in the half where that
+* stream is not selected.
+xl1 VDD VSS D0P D0N CKLP CKLN Q1P Q1N LQ1P LQ1N VBN latch
+xl2 VDD VSS Q1P Q1N CKLN CKLP Q2P Q2N LQ2P LQ2N VBN latch
 
 * D1 path: flip-flop and latch
-xl3 VDD VSS D1P D1N CKLN CKLP Q3P Q3N LQ3P LQ3N VBN latch
-xl4 VDD VSS Q3P Q3N CKLP CKLN Q4P Q4N LQ4P LQ4N VBN latch
-xl5 VDD VSS Q4P Q4N CKLN CKLP Q5P Q5N LQ5P LQ5N VBN latch
+xl3 VDD VSS D1P D1N CKLP CKLN Q3P Q3N LQ3P LQ3N VBN latch
+xl4 VDD VSS Q3P Q3N CKLN CKLP Q4P Q4N LQ4P LQ4N VBN latch
+xl5 VDD VSS Q4P Q4N CKLP CKLN Q5P Q5N LQ5P LQ5N VBN latch
 
 * selector and driver
 xsel VDD VSS Q2P Q2N Q5P Q5N MP MN SOP SON LSOP LSON VBN sel2
@@ -30,32 +33,32 @@ xdrv VDD VSS SOP SON OUTP OUTN VBN VBNS LPDP LPDN LOUTP LOUTN drv
 xdac VDD VSS T0 T1 T2 T3 T4 OUTP OUTN VBN dac
 
 * peaking coils, off core
-xlckinp TCKIN LCKINP VSS coil l=0.5n
-xlckinn TCKIN LCKINN VSS coil l=0.5n
-xlmp TDIV LMP VSS coil l=0.5n
-xlmn TDIV LMN VSS coil l=0.5n
-xlsp TDIV LSP VSS coil l=0.5n
-xlsn TDIV LSN VSS coil l=0.5n
-xlckl1p TCKL1 LCKL1P VSS coil l=0.5n
-xlckl1n TCKL1 LCKL1N VSS coil l=0.5n
-xlckl2p TCKL2 LCKL2P VSS coil l=0.5n
-xlckl2n TCKL2 LCKL2N VSS coil l=0.5n
-xldckp TDCK LDCKP VSS coil l=0.5n
-xldckn TDCK LDCKN VSS coil l=0.5n
-xlq1p VDD LQ1P VSS coil l=0.5n
-xlq1n VDD LQ1N VSS coil l=0.5n
-xlq2p VDD LQ2P VSS coil l=0.5n
-xlq2n VDD LQ2N VSS coil l=0.5n
-xlq3p VDD LQ3P VSS coil l=0.5n
-xlq3n VDD LQ3N VSS coil l=0.5n
-xlq4p VDD LQ4P VSS coil l=0.5n
-xlq4n VDD LQ4N VSS coil l=0.5n
-xlq5p VDD LQ5P VSS coil l=0.5n
-xlq5n VDD LQ5N VSS coil l=0.5n
-xlsop VDD LSOP VSS coil l=0.5n
-xlson VDD LSON VSS coil l=0.5n
-xlpdp VDD LPDP VSS coil l=0.5n
-xlpdn VDD LPDN VSS coil l=0.5n
-xloutp VDD LOUTP VSS coil l=0.5n
-xloutn VDD LOUTN VSS coil l=0.5n
+xlckinp TCKIN LCKINP VSS coil l=2.1n
+xlckinn TCKIN LCKINN VSS coil l=2.1n
+xlmp TDIV LMP VSS coil l=2.2n
+xlmn TDIV LMN VSS coil l=2.2n
+xlsp TDIV LSP VSS coil l=3.2n
+xlsn TDIV LSN VSS coil l=3.2n
+xlckl1p TCKL1 LCKL1P VSS coil l=2.3n
+xlckl1n TCKL1 LCKL1N VSS coil l=2.3n
+xlckl2p TCKL2 LCKL2P VSS coil l=4.0n
+xlckl2n TCKL2 LCKL2N VSS coil l=4.0n
+xldckp TDCK LDCKP VSS coil l=1.8n
+xldckn TDCK LDCKN VSS coil l=1.8n
+xlq1p VDD LQ1P VSS coil l=5.2n
+xlq1n VDD LQ1N VSS coil l=5.2n
+xlq2p VDD LQ2P VSS coil l=5.2n
+xlq2n VDD LQ2N VSS coil l=5.2n
+xlq3p VDD LQ3P VSS coil l=5.2n
+xlq3n VDD LQ3N VSS coil l=5.2n
+xlq4p VDD LQ4P VSS coil l=5.2n
+xlq4n VDD LQ4N VSS coil l=5.2n
+xlq5p VDD LQ5P VSS coil l=5.2n
+xlq5n VDD LQ5N VSS coil l=5.2n
+xlsop VDD LSOP VSS coil l=1.72n
+xlson VDD LSON VSS coil l=1.72n
+xlpdp VDD LPDP VSS coil l=0.9n
+xlpdn VDD LPDN VSS coil l=0.9n
+xloutp VDD LOUTP VSS coil l=0.3n
+xloutn VDD LOUTN VSS coil l=0.3n
 .ends bayside_mux

@@ -15,16 +15,16 @@ def select_signal(time, tck0=prbs.TCK0, ui=prbs.UI, delay=30e-12, odd=False):
 
 
 def output(time, serial, amplitude=0.2, delay=60e-12, rise=30e-12, fall=30e-12, slow=None, tck0=prbs.TCK0, ui=prbs.UI, select_delay=30e-12):
-    """Differential output: UI n starts at the select edge after clock edge n plus delay, carrying bit n-1.
+    """Differential output: UI n starts at the select edge after clock edge n plus delay, carrying bit n - LATENCY.
 
     Edges are linear ramps of the given full durations. slow = (UI index, duration) makes one edge slower."""
     value = np.full_like(time, -amplitude)
     previous = 0
-    for index in range(1, len(serial) + 1):
+    for index in range(prbs.LATENCY, len(serial) + prbs.LATENCY):
         start = tck0 + index * ui + select_delay + delay
         if start > time[-1]:
             break
-        bit = serial[index - 1]
+        bit = serial[index - prbs.LATENCY]
         if bit != previous:
             duration = rise if bit else fall
             if slow is not None and slow[0] == index:

@@ -1,0 +1,31 @@
+* CML latch
+.subckt latch VDD VSS DP DN CKP CKN QP QN LP LN VBN
+
+* loads
+* The loads are sized for the 1.15 mA that the tail carries at tt, 4% short of
+* 1.2 mA because its VDS sits below the bias diode's.
+xrp LP QP VSS rsil w=1u l=33.55u $ 262 ohm less 22.8 ohm of its 5.2 nH coil
+xrn LN QN VSS rsil w=1u l=33.55u $ 262 ohm less 22.8 ohm of its 5.2 nH coil
+
+* data pair
+xdp QN DP sd VSS sg13_lv_nmos w=60u l=0.13u ng=30 $ 20 uA/um for clock pair VGD margin
+xdn QP DN sd VSS sg13_lv_nmos w=60u l=0.13u ng=30 $ 20 uA/um for clock pair VGD margin
+
+* cross pair
+xxp QN QP sx VSS sg13_lv_nmos w=60u l=0.13u ng=30 $ carries the whole tail in hold, as data pair
+xxn QP QN sx VSS sg13_lv_nmos w=60u l=0.13u ng=30 $ carries the whole tail in hold, as data pair
+
+* clock pair
+xcp sd CKP tail VSS sg13_lv_nmos w=96u l=0.13u ng=48 $ 12.5 uA/um for tail headroom
+xcn sx CKN tail VSS sg13_lv_nmos w=96u l=0.13u ng=48 $ 12.5 uA/um for tail headroom
+
+* tail
+xtail tail VBN VSS VSS sg13_lv_nmos w=192u l=0.5u ng=96 $ 1.2 mA, 12 units
+
+* wire loads
+xcwqp QP VSS cparasitic c=10f $ 60 um route to next stage
+xcwqn QN VSS cparasitic c=10f $ 60 um route to next stage
+xcwsd sd VSS cparasitic c=5f $ local
+xcwsx sx VSS cparasitic c=5f $ local
+xcwtail tail VSS cparasitic c=5f $ local
+.ends latch

@@ -1,0 +1,31 @@
+* CML 2:1 selector
+.subckt sel2 VDD VSS AP AN BP BN SP SN OUTP OUTN LP LN VBN
+
+* loads
+* The loads are sized for the 1.91 mA that the tail carries at tt, 4% short of
+* 2 mA because its VDS sits below the bias diode's.
+xrp LP OUTP VSS rsil w=2u l=41.0u $ 157 ohm less 10.4 ohm of its 1.72 nH coil
+xrn LN OUTN VSS rsil w=2u l=41.0u $ 157 ohm less 10.4 ohm of its 1.72 nH coil
+
+* A pair
+xap OUTN AP sa VSS sg13_lv_nmos w=100u l=0.13u ng=50 $ 20 uA/um for select pair VGD margin
+xan OUTP AN sa VSS sg13_lv_nmos w=100u l=0.13u ng=50 $ 20 uA/um for select pair VGD margin
+
+* B pair
+xbp OUTN BP sb VSS sg13_lv_nmos w=100u l=0.13u ng=50 $ 20 uA/um for select pair VGD margin
+xbn OUTP BN sb VSS sg13_lv_nmos w=100u l=0.13u ng=50 $ 20 uA/um for select pair VGD margin
+
+* select pair
+xsa sa SN tail VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on M
+xsb sb SP tail VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on M
+
+* tail
+xtail tail VBN VSS VSS sg13_lv_nmos w=320u l=0.5u ng=160 $ 2 mA, 20 units
+
+* wire loads
+xcwoutp OUTP VSS cparasitic c=15f $ 100 um route to predriver
+xcwoutn OUTN VSS cparasitic c=15f $ 100 um route to predriver
+xcwsa sa VSS cparasitic c=5f $ local
+xcwsb sb VSS cparasitic c=5f $ local
+xcwtail tail VSS cparasitic c=5f $ local
+.ends sel2

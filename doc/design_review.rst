@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by
+reviewers who had no part in it and who worked concrete cases by hand. A second
+reading of the plan added three cases (S1 to S3). Each finding below names the
+run that covers it. A run that belongs to later work is marked as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Pairs biased at about 70 mV of overdrive (10 to 28 uA/um) gave 75 to
+       190 ps on the divider output and 45 to 120 ps on the predriver.
+     - serious
+     - Speed is budgeted first: 80 uA/um or more in single-level stages,
+       25 uA/um or more in stacked top pairs where headroom allows, 30 ps
+       node RC at typical.
+     - Block step benches in ``benches/blocks`` at ss_hot; ``rise`` and
+       ``fall`` rows of ``prbs``.
+   * - R2
+     - The divider's master output drove 7.5 mA of gates from a 1.5 mA latch.
+     - serious
+     - div2 at 2 x 3 mA. M drives only the slave, its own cross pair, the
+       selector's clock pair and a 1 mA first latch-clock stage.
+     - ``make div2-rate``: divides 10 GHz at every corner and 12 GHz at
+       ss_hot, with its real loads.
+   * - R3
+     - rsil shifts grew 34% from ss_cold to ss_hot while VDS,sat rose 1.5
+       times, so the divider's tail node fell below its need, and at ss with
+       bcs passives the selector's clock pair lost its margin.
+     - serious
+     - Shift resistors in rppd. Headroom rules checked at ss_cold, ss_hot and
+       ss with bcs passives at 0 C, body effect counted.
+     - ``make headroom``, which also runs ff_cold (case S3).
+   * - R4
+     - The bias lines settle in 27 to 55 ns, after a 17 ns record ends.
+     - serious
+     - Transient benches start from the operating point at full supply. The
+       prbs measurement fails the run if VBN or VBNS moves by more than 0.5%.
+     - ``prbs`` at tt (``vbn_drift_pct``, ``vbns_drift_pct``);
+       ``make powerup``.
+   * - R5
+     - The two divider phases leave 10 to 30 ps of margin for one of them,
+       and which phase a run took was chance.
+     - serious
+     - Every transient bench sets div2's phase by ``.nodeset`` and centres the
+       data on that phase's sampling edge. The measurement fails the run on
+       the other phase and compares bits at that phase's latency.
+     - ``serial`` at every corner; ``make timing``.
+   * - R6
+     - Signed figures under a lone maximum pass by their sign alone.
+     - serious
+     - Every such figure is a magnitude, power uses -i(VDD), and the search
+       takes its direction from the measured LSB. A zero LSB fails the run.
+     - ``tests/test_trim.py``, ``tests/test_eye.py`` and ``tests/test_dcd.py``.
+   * - R7
+     - Series R = 2 pi f L / 5 reads Q of 3.4 to 4.96 once the oxide C and
+       substrate R are added.
+     - moderate
+     - Series R is solved in the coil model so that the whole model reads
+       Q = 5.00 at 5 GHz.
+     - ``make coil`` (also run by ``make check``).
+   * - R8
+     - Faults planted in drawn cells never reach a row, and CI was
+       underestimated.
+     - serious
+     - Circuit faults go in cells that stay schematic. The CI wall time is
+       measured and recorded.
+     - The faults are later work and are listed as open. CI time: see the
+       README.
+   * - S1
+     - div2 has no reset and no divided clock leaves the macro, so a user
+       cannot align the data to the phase that a power-up gives.
+     - serious
+     - A divided-clock output (DCKP, DCKN) is buffered from the latch clock.
+       The data source times its data from that pin.
+     - ``prbs`` runs with the output loaded. Serialization from the second
+       divider phase is not yet run.
+   * - S2
+     - A single data polarity in the duty-cycle bench lets clock and data-path
+       errors cancel.
+     - serious
+     - The dcd bench runs D0 = 1, D1 = 0 and D0 = 0, D1 = 1 and reports the
+       larger.
+     - ``dcd`` row.
+   * - S3
+     - A tail-less divider clock pair draws a current that follows VDD and
+       collapses the stacks at ff_cold.
+     - serious
+     - The divider keeps a tail mirrored from VBN. ff_cold is added to the
+       headroom run.
+     - ``make headroom`` at ff_cold.
