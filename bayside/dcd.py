@@ -41,7 +41,7 @@ def clock_lines():
 
 def transient(setting, code, data0, data1):
     body = macro.pins(code, data0, data1).replace("vckp ckp 0", "* vckp").replace("vckn ckn 0", "* vckn")
-    body += clock_lines() + macro.nodesets(data0, data1)
+    body += clock_lines() + macro.forced(data0, data1)
     body += (f".option method=gear reltol=1e-4\n.tran 0.5p {STOP}\n.save v(outp) v(outn)\n.control\nrun\n"
              "set wr_singlescale\nset wr_vecnames\nlet diff = v(outp)-v(outn)\nwrdata dcd.txt diff\n.endc\n")
     setting.run(body, setting.vdd, setting.temp, f"dcd_{data0}{data1}")

@@ -23,14 +23,15 @@ def probes():
 
 def run(corner, clock_high):
     found = probes()
-    lines = ["op"]
+    # Read the devices at the end of a held-clock transient: .op leaves the divider metastable.
+    lines = [".option method=gear reltol=1e-4", f".tran 5p {macro.HOLD:g}", ".control", "run"]
     for index, (path, *_) in enumerate(found):
         device = f"@n.{path}.nsg13_lv_nmos"
         lines += [f"let vds{index} = {device}[vds]", f"let sat{index} = {device}[vds] - {device}[vdss]",
                   f"let vgd{index} = {device}[vth] - {device}[vgs] + {device}[vds]",
                   f"print vds{index} sat{index} vgd{index}"]
-    body = macro.pins(16, 1, 1, clock_high) + macro.nodesets(1, 1)
-    body += ".control\n" + "\n".join(lines) + "\n.endc\n"
+    body = macro.pins(16, 1, 1, clock_high) + macro.forced(1, 1)
+    body += "\n".join(lines) + "\n.endc\n"
     phase = "high" if clock_high else "low"
     values = spice.values(spice.run(netlist.deck(body, corner), spice.ROOT / "build/headroom", f"{corner}_{phase}"))
     misses = 0

@@ -73,39 +73,52 @@ def pins(code, data0, data1, clock_high=False):
 
 
 STREAM = {"q1": 0, "q2": 0, "q3": 1, "q4": 1, "q5": 1}
-
-
-def nodesets(data0, data1):
-    """Latch outputs at the held data, and the divider's state, so that no latch starts metastable."""
-    high, low = "{vdd}", f"{{vdd-{SWING_NOMINAL}}}"
-    lines = []
-    for latch in LATCHES:
-        value = (data0, data1)[STREAM[latch]]
-        plus, minus = (high, low) if value else (low, high)
-        lines.append(f".nodeset v(xdut.{latch}p)={plus} v(xdut.{latch}n)={minus}")
-    return "\n".join(lines) + "\n" + DIVIDER_PHASE.read_text()
-
+HOLD = 1.2e-9
+SETTLED = 100e-6
 
 # The divider's state with the clock held low, shared with the prbs bench
 DIVIDER_PHASE = spice.ROOT / "benches/divider_phase.inc"
 
 
+def forced(data0, data1):
+    """Latch outputs at the held data, and the divider's state, as initial conditions."""
+    high, low = "{vdd}", f"{{vdd-{SWING_NOMINAL}}}"
+    lines = []
+    for latch in LATCHES:
+        value = (data0, data1)[STREAM[latch]]
+        plus, minus = (high, low) if value else (low, high)
+        lines.append(f".ic v(xdut.{latch}p)={plus} v(xdut.{latch}n)={minus}")
+    return "\n".join(lines) + "\n" + DIVIDER_PHASE.read_text()
+
+
 def held_offset(setting, code, vdd, temp, name):
-    """Mean of the differential output with both streams held at one and at zero."""
+    """Mean of the differential output with both streams held at one and at zero.
+
+    ngspice's .op returns the divider's metastable point whatever .nodeset asks for, and with M at
+    zero the latch clocks sit between their levels. So each operating point is the end of a short
+    transient with every input held, started from the forced latch and divider states. It must have
+    moved by less than 0.1 mV (about 0.06 LSB) over its last 200 ps. The clock is held high, where
+    div2's slave holds and its master follows. With the clock low its master holds too weakly at tt
+    and ff_cold, and the divider oscillates.
+    """
     levels = []
+    probes = {"out": "outp,outn", **{latch: f"xdut.{latch}p,xdut.{latch}n" for latch in LATCHES}}
     for value in (1, 0):
-        body = pins(code, value, value) + nodesets(value, value) + (
-            ".control\nop\n"
-            "let out = v(outp)-v(outn)\nprint out\n"
-            + "".join(f"let {latch} = v(xdut.{latch}p)-v(xdut.{latch}n)\nprint {latch}\n" for latch in LATCHES)
-            + ".endc\n")
+        lines = [f".tran 5p {HOLD:g}", ".control", "run"]
+        for label, nodes in probes.items():
+            plus, minus = nodes.split(",")
+            lines += [f"let {label}_wave = v({plus})-v({minus})", f"meas tran {label} find {label}_wave at={HOLD:g}",
+                      f"meas tran {label}_early find {label}_wave at={HOLD - 0.2e-9:g}"]
+        body = pins(code, value, value, clock_high=True) + forced(value, value) + ".option method=gear reltol=1e-4\n" + "\n".join(lines) + "\n.endc\n"
         found = spice.values(setting.run(body, vdd, temp, f"{name}_code{code}_data{value}"))
         for latch in LATCHES:
             state = found.get(latch)
             if state is None or (state > 0) != bool(value) or abs(state) < RAIL_FRACTION * SWING_NOMINAL * 0.79:
                 raise spice.SimulationError(f"latch {latch} is not at its rail with data {value} at code {code}: {state}")
-        if "out" not in found:
+        if "out" not in found or "out_early" not in found:
             raise spice.SimulationError(f"no output printed at code {code}")
+        if abs(found["out"] - found["out_early"]) > SETTLED:
+            raise spice.SimulationError(f"the held output still moves at code {code}: {found['out_early']} then {found['out']}")
         levels.append(found["out"])
     if not (levels[0] > 0 > levels[1]):
         raise spice.SimulationError(f"the held output does not follow the data at code {code}: {levels}")

@@ -1,0 +1,13 @@
+# Latch clock swing
+
+## What was seen
+
+The five latches' clock pairs (96 um per side each, 12.5 uA/um for the stack rules) put about 790 fF on each side of CKL. With ckbuf_lat's second stage at 2.5 mA, CKL reached only 60 to 123 mV single-ended against the 300 mV planned.
+
+## Cause
+
+The latch clock pairs run at low density to keep their VGD margin at ss_bcs_cold, so they are wide, and a 2.5 mA stage with a 120 ohm load is too slow for that load at 5 GHz.
+
+## Fix
+
+ckbuf_lat's second stage runs at 4 mA with a 50 um pair. CKL is now 150 to 225 mV single-ended over the corners. The latches still switch, but the swing is below plan and this stays open for the latch sizing work.

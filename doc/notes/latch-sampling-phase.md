@@ -1,0 +1,13 @@
+# Retimed data landed in the selected half
+
+## What was seen
+
+The first whole-macro run at tt gave an eye of 260 mV with 55 ps output edges, against 27 ps from the driver bench alone.
+
+## Cause
+
+The latches sampled on CKL's rise, 52 ps after M's rise (two clock buffers), and their clock-to-Q is about 80 ps at tt. D0' therefore changed 132 ps after M rose, which is 32 ps into the half in which the selector passes D0'. The selector passed a moving input.
+
+## Fix
+
+The latch clocks are swapped in the top level, so the latches sample on CKL's fall, half a select period later. Each retimed edge now lands 22 to 32 ps into the half where its stream is not selected at tt (`make timing`). The data is launched 100 ps later to match, and the serial output leaves three clock periods after its bit's clock edge.
