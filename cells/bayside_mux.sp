@@ -5,8 +5,10 @@
 xbias VDD VSS IREF SW0 SW1 SW2 VBN VBNS bias
 
 * clock input buffer and divider
+* The 250 mV input must switch ckbuf_in's 120 um pair fully, and its 0.5 V swing must cut
+* off div2's clock pairs, which run in triode with their sources near 0.1 V.
 xckin VDD VSS CKP CKN CIP CIN VBN TCKIN LCKINP LCKINN ckbuf itail=5m shift=0.12 swing=0.5 rcoil=12.5 wpair=120u ngpair=24
-xdiv VDD VSS CIP CIN MP MN VBN TDIV LMP LMN LSP LSN div2 imaster=6m swing=0.35
+xdiv VDD VSS CIP CIN MP MN VBN TDIV LMP LMN LSP LSN div2
 
 * latch clock buffers
 xcklat1 VDD VSS MP MN CL1P CL1N VBN TCKL1 LCKL1P LCKL1N ckbuf itail=1m shift=0.05 swing=0.3 rcoil=13.5 wpair=12u ngpair=4
@@ -33,6 +35,8 @@ xdrv VDD VSS SOP SON OUTP OUTN VBN VBNS LPDP LPDN LOUTP LOUTN drv
 xdac VDD VSS T0 T1 T2 T3 T4 OUTP OUTN VBN dac
 
 * peaking coils, off core
+* The selector, predriver and output coils were set by sweeps of the whole macro for the
+* ss_hot output edge. They sit above m = 0.35, which leaves 10% overshoot at ff_cold.
 xlckinp TCKIN LCKINP VSS coil l=2.1n
 xlckinn TCKIN LCKINN VSS coil l=2.1n
 xlmp TDIV LMP VSS coil l=2.2n
@@ -55,10 +59,10 @@ xlq4p VDD LQ4P VSS coil l=5.2n
 xlq4n VDD LQ4N VSS coil l=5.2n
 xlq5p VDD LQ5P VSS coil l=5.2n
 xlq5n VDD LQ5N VSS coil l=5.2n
-xlsop VDD LSOP VSS coil l=1.72n
-xlson VDD LSON VSS coil l=1.72n
-xlpdp VDD LPDP VSS coil l=0.9n
-xlpdn VDD LPDN VSS coil l=0.9n
-xloutp VDD LOUTP VSS coil l=0.3n
-xloutn VDD LOUTN VSS coil l=0.3n
+xlsop VDD LSOP VSS coil l=3.5n
+xlson VDD LSON VSS coil l=3.5n
+xlpdp VDD LPDP VSS coil l=2.2n
+xlpdn VDD LPDN VSS coil l=2.2n
+xloutp VDD LOUTP VSS coil l=0.6n
+xloutn VDD LOUTN VSS coil l=0.6n
 .ends bayside_mux

@@ -7,8 +7,8 @@ xpb PDP INN TP VSS sg13_lv_nmos w=48u l=0.13u ng=16
 xpt TP VBN VSS VSS sg13_lv_nmos w=800u l=0.5u ng=400  $ 5 mA, 50 units, for full output switching at ff
 
 * predriver loads
-xrpp LPP PDP VSS rsil w=3u l=31.25u  $ 80 ohm less 4.4 ohm of its 0.9 nH coil
-xrpn LPN PDN VSS rsil w=3u l=31.25u  $ 80 ohm less 4.4 ohm of its 0.9 nH coil
+xrpp LPP PDP VSS rsil w=3u l=27.51u  $ 80 ohm less 13.0 ohm of its 2.2 nH coil
+xrpn LPN PDN VSS rsil w=3u l=27.51u  $ 80 ohm less 13.0 ohm of its 2.2 nH coil
 
 * output pair
 xoa OUTN PDP TO VSS sg13_lv_nmos w=200u l=0.13u ng=50  $ 45 uA/um, wide for tail headroom at ss_hot
@@ -16,8 +16,8 @@ xob OUTP PDN TO VSS sg13_lv_nmos w=200u l=0.13u ng=50
 xot TO VBNS VSS VSS sg13_lv_nmos w=360u l=0.5u ng=180  $ 9 mA at mid-scale, 25 uA/um
 
 * back termination
-xrop LOP OUTP VSS rsil w=8u l=53.85u  $ 50 ohm less 1.9 ohm of its 0.3 nH coil
-xron LON OUTN VSS rsil w=8u l=53.85u  $ 50 ohm less 1.9 ohm of its 0.3 nH coil
+xrop LOP OUTP VSS rsil w=8u l=51.62u  $ 50 ohm less 3.8 ohm of its 0.6 nH coil
+xron LON OUTN VSS rsil w=8u l=51.62u  $ 50 ohm less 3.8 ohm of its 0.6 nH coil
 
 * wire loads
 xcwtp TP VSS cparasitic c=10f  $ tail strap

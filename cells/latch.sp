@@ -8,12 +8,12 @@ xrp LP QP VSS rsil w=1u l=33.55u $ 262 ohm less 22.8 ohm of its 5.2 nH coil
 xrn LN QN VSS rsil w=1u l=33.55u $ 262 ohm less 22.8 ohm of its 5.2 nH coil
 
 * data pair
-xdp QN DP sd VSS sg13_lv_nmos w=60u l=0.13u ng=30 $ 20 uA/um for clock pair VGD margin
-xdn QP DN sd VSS sg13_lv_nmos w=60u l=0.13u ng=30 $ 20 uA/um for clock pair VGD margin
+xdp QN DP sd VSS sg13_lv_nmos w=50u l=0.13u ng=25 $ 24 uA/um, sized for ss_hot settling
+xdn QP DN sd VSS sg13_lv_nmos w=50u l=0.13u ng=25 $ 24 uA/um, sized for ss_hot settling
 
 * cross pair
-xxp QN QP sx VSS sg13_lv_nmos w=60u l=0.13u ng=30 $ carries the whole tail in hold, as data pair
-xxn QP QN sx VSS sg13_lv_nmos w=60u l=0.13u ng=30 $ carries the whole tail in hold, as data pair
+xxp QN QP sx VSS sg13_lv_nmos w=50u l=0.13u ng=25 $ carries the whole tail in hold, as data pair
+xxn QP QN sx VSS sg13_lv_nmos w=50u l=0.13u ng=25 $ carries the whole tail in hold, as data pair
 
 * clock pair
 xcp sd CKP tail VSS sg13_lv_nmos w=96u l=0.13u ng=48 $ 12.5 uA/um for tail headroom

@@ -4,16 +4,16 @@
 * loads
 * The loads are sized for the 1.91 mA that the tail carries at tt, 4% short of
 * 2 mA because its VDS sits below the bias diode's.
-xrp LP OUTP VSS rsil w=2u l=41.0u $ 157 ohm less 10.4 ohm of its 1.72 nH coil
-xrn LN OUTN VSS rsil w=2u l=41.0u $ 157 ohm less 10.4 ohm of its 1.72 nH coil
+xrp LP OUTP VSS rsil w=2u l=38.43u $ 157 ohm less 18.7 ohm of its 3.5 nH coil
+xrn LN OUTN VSS rsil w=2u l=38.43u $ 157 ohm less 18.7 ohm of its 3.5 nH coil
 
 * A pair
-xap OUTN AP sa VSS sg13_lv_nmos w=100u l=0.13u ng=50 $ 20 uA/um for select pair VGD margin
-xan OUTP AN sa VSS sg13_lv_nmos w=100u l=0.13u ng=50 $ 20 uA/um for select pair VGD margin
+xap OUTN AP sa VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on L2 and L5
+xan OUTP AN sa VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on L2 and L5
 
 * B pair
-xbp OUTN BP sb VSS sg13_lv_nmos w=100u l=0.13u ng=50 $ 20 uA/um for select pair VGD margin
-xbn OUTP BN sb VSS sg13_lv_nmos w=100u l=0.13u ng=50 $ 20 uA/um for select pair VGD margin
+xbp OUTN BP sb VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on L2 and L5
+xbn OUTP BN sb VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on L2 and L5
 
 * select pair
 xsa sa SN tail VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on M
