@@ -5,7 +5,7 @@ CONFIG := signoff/bayside_mux.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAMPLES ?= 10
 
-.PHONY: all sources sim corners mc trim test check coil headroom timing div2-rate powerup crossings pending
+.PHONY: all sources sim corners mc trim test check coil headroom timing div2-rate powerup pending eye-plots
 
 all: sources
 
@@ -57,3 +57,8 @@ check:
 	$(PYTHON) -m bayside.coil_q
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
+
+# eye plots of the README, from the records of the last signoff run
+eye-plots:
+	$(PYTHON) -m bayside.plot_eye build/signoff/bayside_mux/spec/prbs/tt/prbs.txt doc/eye_tt.png --vdd 1.2 --title "tt, 1.2 V, 27 C"
+	$(PYTHON) -m bayside.plot_eye build/signoff/bayside_mux/spec/prbs/ss_hot/prbs.txt doc/eye_ss_hot.png --vdd 1.14 --title "ss_hot, 1.14 V, 100 C"

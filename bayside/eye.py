@@ -10,6 +10,7 @@ import numpy as np
 from . import prbs
 
 START = 3e-9
+SETTLE = 1e-9
 MIN_BITS = 127
 PHASE_STEP = 1e-12
 BIAS_DRIFT = 0.005
@@ -48,9 +49,6 @@ def crossings(time, value, level=0.0):
     index = np.nonzero(above[1:] != above[:-1])[0]
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
-
-
-SETTLE = 1e-9
 
 
 def select_edges(time, select, tck0, ui, settle=SETTLE):

@@ -28,7 +28,6 @@ class Setting:
         except KeyError as error:
             raise spice.SimulationError(f"signoff's environment lacks {error}") from None
         self.seed = environ.get("SIGNOFF_SEED", "")
-        self.runs = 0
 
     def header_at(self, vdd, temp):
         """The corner's models and mismatch draw at another supply and temperature."""
@@ -39,9 +38,8 @@ class Setting:
         return text
 
     def run(self, body, vdd, temp, name):
-        self.runs += 1
         deck = f"* {name}\n{self.header_at(vdd, temp)}.include {self.netlist}\n.include {spice.ROOT}/cells/bayside_mux.sp\n{body}"
-        return spice.run(deck, self.folder, f"{name}")
+        return spice.run(deck, self.folder, name)
 
 
 def pins(code, data0, data1, clock_high=False):

@@ -11,11 +11,23 @@ STOP = 120e-9
 WINDOW = 0.005
 
 
+SMOOTH = 1e-9
+GRID = 10e-12
+
+
 def settled(time, line):
-    """First time after which the line stays within 0.5% of its final value."""
-    final = line[-1]
-    outside = np.nonzero(np.abs(line - final) > WINDOW * abs(final))[0]
-    return time[outside[-1] + 1] if len(outside) else time[0]
+    """First time after which the line's 1 ns mean stays within 0.5% of its final value.
+
+    The mean takes out the ripple that the switching tails couple onto the bias lines."""
+    grid = np.arange(time[0], time[-1], GRID)
+    count = int(SMOOTH / GRID)
+    mean = np.convolve(np.interp(grid, time, line), np.ones(count) / count, mode="valid")
+    grid = grid[count - 1:]
+    final = mean[-1]
+    outside = np.nonzero(np.abs(mean - final) > WINDOW * abs(final))[0]
+    if len(outside) and outside[-1] + 1 >= len(grid):
+        return grid[-1]
+    return grid[outside[-1] + 1] if len(outside) else grid[0]
 
 
 def run(corner):
@@ -37,10 +49,10 @@ def main():
     failed = 0
     for corner in ("tt", "ss_cold", "ff_cold"):
         vbn, vbns, edges = run(corner)
-        toggles = edges >= 90
-        failed += not toggles or vbn > STOP - 10e-9
+        toggles = edges >= 45
+        failed += not toggles or max(vbn, vbns) > STOP - 10e-9
         print(f"{corner}: VBN settles at {vbn * 1e9:.1f} ns, VBNS at {vbns * 1e9:.1f} ns, "
-              f"M crosses zero {edges} times in the last 5 ns ({'toggling' if toggles else 'NOT TOGGLING'})")
+              f"M crosses zero {edges} times in the last 5 ns, 50 at 5 GHz ({'toggling' if toggles else 'NOT TOGGLING'})")
     print(f"powerup_failures = {failed}")
     return 1 if failed else 0
 

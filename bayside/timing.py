@@ -9,7 +9,7 @@ from . import eye, netlist, prbs, spice
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 STOP = 6e-9
 START = 2e-9
-WINDOW = (25e-12, 75e-12)
+WINDOW = (25, 75)
 
 
 def stimulus():

@@ -7,19 +7,19 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import macro, spice, trim
+from . import macro, netlist, spice, trim
 from .trim_bench import trim_memo
 
-CELLS = ("bias", "ckbuf", "div2", "latch", "sel2", "drv", "dac")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def prepare(folder, corner, seed):
     """The header and cell netlist that signoff would hand the trim bench."""
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     process, passives, vdd, temp = spice.CORNERS[corner]
     (folder / "header.spice").write_text(spice.header(corner, seed=seed))
-    (folder / "cells.spice").write_text("\n".join((spice.ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
+    (folder / "cells.spice").write_text(netlist.cell_text())
     return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
             "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp), "SIGNOFF_SEED": str(seed)}
 

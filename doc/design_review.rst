@@ -22,15 +22,18 @@ run that covers it. A run that belongs to later work is marked as such.
      - Speed is budgeted first: 80 uA/um or more in single-level stages,
        25 uA/um or more in stacked top pairs where headroom allows, 30 ps
        node RC at typical.
-     - Block step benches in ``benches/blocks`` at ss_hot; ``rise`` and
-       ``fall`` rows of ``prbs``.
+     - Block step benches in ``benches/blocks``, and the ``rise`` and
+       ``fall`` rows of ``prbs`` (34.6 ps at ss_hot). The latch output node
+       still misses the 30 ps budget (about 49 ps at tt), which the stack
+       rules cause.
    * - R2
      - The divider's master output drove 7.5 mA of gates from a 1.5 mA latch.
      - serious
-     - div2 at 2 x 3 mA. M drives only the slave, its own cross pair, the
-       selector's clock pair and a 1 mA first latch-clock stage.
-     - ``make div2-rate``: divides 10 GHz at every corner and 12 GHz at
-       ss_hot, with its real loads.
+     - M drives only the slave, its own cross pair, the selector's 80 um
+       select pair and a 1 mA first latch-clock stage. div2 needed 6 + 3 mA,
+       not 2 x 3 mA, to toggle at ss_hot.
+     - ``make div2-rate`` in the whole macro: divides 10 GHz at every corner.
+       It does not divide 12 GHz at ss_hot, which stays open.
    * - R3
      - rsil shifts grew 34% from ss_cold to ss_hot while VDS,sat rose 1.5
        times, so the divider's tail node fell below its need, and at ss with
@@ -38,13 +41,15 @@ run that covers it. A run that belongs to later work is marked as such.
      - serious
      - Shift resistors in rppd. Headroom rules checked at ss_cold, ss_hot and
        ss with bcs passives at 0 C, body effect counted.
-     - ``make headroom``, which also runs ff_cold (case S3).
+     - ``make headroom``, which also runs ff_cold (case S3). The div2 tails
+       and clock pairs, the selector's tail and select pair, and the latch
+       tails (by 3 to 8 mV) still miss at the slow corners, which stays open.
    * - R4
      - The bias lines settle in 27 to 55 ns, after a 17 ns record ends.
      - serious
      - Transient benches start from the operating point at full supply. The
        prbs measurement fails the run if VBN or VBNS moves by more than 0.5%.
-     - ``prbs`` at tt (``vbn_drift_pct``, ``vbns_drift_pct``);
+     - ``prbs`` at every corner (bias lines move by 0.11% at most);
        ``make powerup``.
    * - R5
      - The two divider phases leave 10 to 30 ps of margin for one of them,
@@ -53,7 +58,8 @@ run that covers it. A run that belongs to later work is marked as such.
      - Every transient bench sets div2's phase by ``.nodeset`` and centres the
        data on that phase's sampling edge. The measurement fails the run on
        the other phase and compares bits at that phase's latency.
-     - ``serial`` at every corner; ``make timing``.
+     - ``serial`` at every corner, where the phase check passes;
+       ``make timing``.
    * - R6
      - Signed figures under a lone maximum pass by their sign alone.
      - serious
@@ -73,27 +79,28 @@ run that covers it. A run that belongs to later work is marked as such.
      - serious
      - Circuit faults go in cells that stay schematic. The CI wall time is
        measured and recorded.
-     - The faults are later work and are listed as open. CI time: see the
-       README.
+     - The faults are later work and are listed as open. The CI wall time
+       is given in the README.
    * - S1
      - div2 has no reset and no divided clock leaves the macro, so a user
        cannot align the data to the phase that a power-up gives.
      - serious
      - A divided-clock output (DCKP, DCKN) is buffered from the latch clock.
        The data source times its data from that pin.
-     - ``prbs`` runs with the output loaded. Serialization from the second
-       divider phase is not yet run.
+     - ``prbs`` runs with DCKP and DCKN loaded. Serialization from the
+       second divider phase, with the data timed from DCKP and DCKN, is not
+       run yet and stays open.
    * - S2
      - A single data polarity in the duty-cycle bench lets clock and data-path
        errors cancel.
      - serious
      - The dcd bench runs D0 = 1, D1 = 0 and D0 = 0, D1 = 1 and reports the
        larger.
-     - ``dcd`` row.
+     - ``dcd`` row (0.84 ps at most over 10 samples).
    * - S3
      - A tail-less divider clock pair draws a current that follows VDD and
        collapses the stacks at ff_cold.
      - serious
      - The divider keeps a tail mirrored from VBN. ff_cold is added to the
-       headroom run.
+       headroom run. Its clock pairs are cut off by the clock's own swing.
      - ``make headroom`` at ff_cold.

@@ -16,7 +16,7 @@ rckp CKSP CKP 50
 rckn CKSN CKN 50
 
 * ckbuf_in into the divider clock pairs
-xin VDD 0 CKP CKN CIP CIN VBN TIN LINP LINN ckbuf itail=3m shift=0.15 swing=0.4 rcoil=12.5 wpair=72u ngpair=16
+xin VDD 0 CKP CKN CIP CIN VBN TIN LINP LINN ckbuf itail=5m shift=0.12 swing=0.5 rcoil=12.5 wpair=120u ngpair=24
 xlinp TIN LINP 0 coil l=2.1n
 xlinn TIN LINN 0 coil l=2.1n
 xdiv VDD 0 CIP CIN MP MN VBN TDIV LMP LMN LSP LSN div2
@@ -35,7 +35,7 @@ rmn SMN XMN 50
 xl1 VDD 0 XMP XMN C1P C1N VBN TL1 LL1P LL1N ckbuf itail=1m shift=0.05 swing=0.3 rcoil=13.5 wpair=12u ngpair=4
 xll1p TL1 LL1P 0 coil l=2.3n
 xll1n TL1 LL1N 0 coil l=2.3n
-xl2 VDD 0 C1P C1N CKLP CKLN VBN TL2 LL2P LL2N ckbuf itail=2.5m shift=0.25 swing=0.3 rcoil=20.3 wpair=32u ngpair=8
+xl2 VDD 0 C1P C1N CKLP CKLN VBN TL2 LL2P LL2N ckbuf itail=4m shift=0.25 swing=0.3 rcoil=20.3 wpair=50u ngpair=10
 xll2p TL2 LL2P 0 coil l=4.0n
 xll2n TL2 LL2N 0 coil l=4.0n
 

@@ -10,10 +10,10 @@ ibs VDD VBNS 100u
 xdbs VBNS VBNS 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
 * coils
-xlpp VDD LPP 0 coil l=0.9n
-xlpn VDD LPN 0 coil l=0.9n
-xlop VDD LOP 0 coil l=0.3n
-xlon VDD LON 0 coil l=0.3n
+xlpp VDD LPP 0 coil l=2.2n
+xlpn VDD LPN 0 coil l=2.2n
+xlop VDD LOP 0 coil l=0.6n
+xlon VDD LON 0 coil l=0.6n
 
 * driver with the trim DAC at mid-scale
 xdrv VDD 0 INP INN OUTP OUTN VBN VBNS LPP LPN LOP LON drv

@@ -53,8 +53,8 @@ xlc2n VDD L2N 0 coil l=5.2n
 * real load, a selector's A pair
 xsel VDD 0 Q2P Q2N VDD BN CKP CKN SOP SON LSP LSN VBN sel2
 rbn VDD BN 300
-xlsp VDD LSP 0 coil l=1.72n
-xlsn VDD LSN 0 coil l=1.72n
+xlsp VDD LSP 0 coil l=3.5n
+xlsn VDD LSN 0 coil l=3.5n
 
 .option method=gear reltol=1e-4
 .save v(VDD) v(CKP) v(CKN) v(Q1P) v(Q1N) v(Q2P) v(Q2N)

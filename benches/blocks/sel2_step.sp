@@ -60,15 +60,15 @@ rbn bnsrc BN 50
 
 * selector under test
 xsel VDD 0 AP AN BP BN SP SN OUTP OUTN LP LN VBN sel2
-xlp VDD LP 0 coil l=1.72n
-xln VDD LN 0 coil l=1.72n
+xlp VDD LP 0 coil l=3.5n
+xln VDD LN 0 coil l=3.5n
 
 * real load, the output driver with its coils and line
 xdrv VDD 0 OUTP OUTN PADP PADN VBN VBNS LPDP LPDN LOUTP LOUTN drv
-xlpdp VDD LPDP 0 coil l=0.5n
-xlpdn VDD LPDN 0 coil l=0.5n
-xloutp VDD LOUTP 0 coil l=0.2n
-xloutn VDD LOUTN 0 coil l=0.2n
+xlpdp VDD LPDP 0 coil l=2.2n
+xlpdn VDD LPDN 0 coil l=2.2n
+xloutp VDD LOUTP 0 coil l=0.6n
+xloutn VDD LOUTN 0 coil l=0.6n
 rlinep VDD PADP 50
 rlinen VDD PADN 50
 clinep PADP 0 200f

@@ -1,0 +1,112 @@
+# bayside-mux
+
+bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-link transmitter on IHP SG13G2. It takes two 5 Gb/s differential streams (D0 and D1) and a 10 GHz differential clock, and sends one 10 Gb/s stream, D0's bit first in each pair, through a back-terminated 50 ohm driver. A 5-bit current DAC trims the output offset in production. The macro uses sg13_lv MOS only and works from 1.14 to 1.26 V over 0 to 100 C. Every CML load is an rsil resistor in series with an off-core coil, so every stage is shunt peaked.
+
+```
+ CKP/N 10 GHz -> ckbuf_in -> div2 (/2, shifted loads) --M 5 GHz-----------------------+ select
+                                 |                                                    |
+                                 +-> ckbuf_lat (2 stages) --CKL--+ (every latch)       v
+ D0P/N 5 Gb/s -> L1 -> L2 (flip-flop) ---------------------------------- D0' -> sel2 -> drv -> OUTP/N 10 Gb/s
+ D1P/N 5 Gb/s -> L3 -> L4 -> L5 (flip-flop and latch) ------------------ D1' ->          ^
+                                 CKL -> ckbuf_dck -> DCKP/N 5 GHz                       dac <- T[4:0]
+ IREF 100 uA -> bias <- SW[2:0]      VBN to every tail, VBNS to the output stage
+```
+
+## Results
+
+Every figure below comes from one `signoff run signoff/bayside_mux.toml` on this revision, on the schematic netlists (no block is drawn yet), at the specification's corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 100 C, wcs passives), ss_cold (1.14 V, 0 C, wcs passives) and ff_cold (1.26 V, 0 C, bcs passives). Mismatch rows use 10 fixed-seed samples.
+
+| Row of the specification | Limit | Result | Worst at |
+| --- | --- | --- | --- |
+| Bit errors over PRBS7 at 10 Gb/s | 0 | 0 at every corner, 133 bits each | |
+| Differential eye height at 10 Gb/s | at least 250 mV | 345 mV (tt 425, ss_hot 451, ss_cold 409) | ff_cold |
+| 20 to 80% rise time | at most 40 ps | 34.6 ps (tt 22.6) | ss_hot |
+| 20 to 80% fall time | at most 40 ps | 34.5 ps (tt 22.6) | ss_hot |
+| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 48.7 mW | tt |
+| Offset after trim, at the trim condition | at most 1 LSB | 0.52 LSB over 30 samples | ss_hot |
+| Trim range from mid-scale | at least 20 mV each way | 24.5 mV | ff_cold |
+| Trim reach beyond the untrimmed offset | at least 0 mV | 24.4 mV | ff_cold |
+| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 1.05 mV over 40 runs | tt, 1.26 V, 100 C |
+| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 0.84 ps over 10 samples | tt |
+
+![Eye at tt](doc/eye_tt.png) ![Eye at ss_hot](doc/eye_ss_hot.png)
+
+The two eye plots are drawn by `make eye-plots` (`python3 -m bayside.plot_eye`) from the prbs records of that `signoff run`, folded on the select edges at the measured sampling phase.
+
+The model rows (eye over a long record, eye at 12.5 Gb/s, agreement with the transistors) have no model to run yet. Every open item is listed in `signoff/pending`.
+
+## Getting started
+
+You need the `signoff` command (the project's sign-off tool, installed on the build machine), ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, GNU make and Python 3 with numpy and pytest.
+
+Run the whole macro at the typical corner:
+
+```
+make sim
+```
+
+Run everything that CI runs (the generated sources are rebuilt and compared, the tests pass, and `signoff run` judges every configuration in `signoff/`):
+
+```
+make check
+```
+
+The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, and the macro is then not signed off.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+| --- | --- | --- | --- |
+| VDD, VSS | supply | 1.14 to 1.26 V | the only supply |
+| CKP, CKN | input | CML, each side from VDD to VDD - 0.25 V | 10 GHz clock |
+| D0P, D0N, D1P, D1N | input | CML, as the clock | 5 Gb/s data, D0 leaves first |
+| OUTP, OUTN | output | 50 ohm to VDD on chip | 10 Gb/s data into a 50 ohm line |
+| DCKP, DCKN | output | clock CML, about VDD - 0.25 V high | 5 GHz divided clock for the data source |
+| IREF | input | 100 uA into the pin | reference current |
+| SW0, SW1, SW2 | input | CMOS, static | swing code, mid-scale 100 |
+| T0 to T4 | input | CMOS, static | offset trim code, mid-scale 10000 |
+
+The data inputs are sampled on the fall of the latch clock, which follows DCKP - DCKN. Time the data source from DCKP and DCKN. The serial output leaves three 10 GHz clock periods after the clock edge that sets its bit's select half.
+
+## Offset trim
+
+The production trim runs at the part's own process corner, 1.2 V and 27 C. The differential output is read with both streams held at one and at zero, and the offset is their mean. The LSB is (offset at code 31 - offset at code 0) / 31, and its sign sets the search direction. A binary search from the MSB finds the code where the offset crosses zero, and the better of that code and its neighbour is kept. `make trim` trims a set of mismatch samples and writes their codes to `build/trim/codes.csv`.
+
+The held operating points are read at the end of a 1.2 ns transient with every input held and the latch and divider states forced. ngspice's `.op` returns the divider's metastable point whatever `.nodeset` asks for.
+
+## Benches and make targets
+
+| Target | What it runs |
+| --- | --- |
+| `make sim` | the prbs bench at tt: PRBS7 at 10 Gb/s, eye, bit errors, edges and power |
+| `make corners` | the prbs bench at the four corners and the trim bench at its three |
+| `make mc` | the trim and dcd benches over 100 fixed-seed mismatch samples |
+| `make trim` | the production trim of a sample set, written as a table of codes |
+| `make test` | the measurement and search tests (pytest) |
+| `make coil` | Q of every coil of the top level at 5 GHz |
+| `make headroom` | VDS - VDS,sat of every tail and the VGD margin of every clock pair at ss_cold, ss_hot, ss with bcs passives at 0 C, and ff_cold, clock held in each phase |
+| `make timing` | where each retimed D0' and D1' edge lands in the selector's half period, and the setup and hold of the first latches |
+| `make div2-rate` | whether div2 divides with its real loads at 10 GHz at every corner and at 12 GHz |
+| `make powerup` | a supply ramp: when VBN and VBNS settle to 0.5%, and whether div2 then toggles |
+| `make eye-plots` | the README's eye plots, from the last signoff run's prbs records |
+| `make check` | what CI runs |
+
+Block benches in `benches/blocks` run one block with its real next stage: `python3 -m bayside.blockrun benches/blocks/drv_step.sp --corners tt,ss_hot`.
+
+## Layout of the repository
+
+| Path | Content |
+| --- | --- |
+| `cells/` | one hand-written SPICE subcircuit a block, and the top level `bayside_mux.sp` with the coils |
+| `models/coil.lib` | the coil model, series R solved for Q = 5.00 at 5 GHz |
+| `benches/` | the prbs deck, its generated PRBS7 sources and the block benches |
+| `bayside/` | eye measurement, trim search and the benches' Python drivers |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | the design review and the design notes |
+| `tests/` | pytest cases, and the inputs that they read in `tests/cases` |
+
+## CI
+
+`.ci/run` installs the Python packages and any missing Debian tools, then runs `make check`. It expects `signoff`, ngspice and the PDK from the build machine's image.
+
+One prbs run of the whole macro takes about 80 s of one core at any corner (82 s at ss_hot in the `signoff run` above). The whole `signoff run` took 5 min 12 s on 8 cores and 36 minutes of processor time, so a 2-core machine needs about 20 minutes. The trim and dcd benches take most of it, because every held operating point is a short transient.
