@@ -63,6 +63,7 @@ def main():
     parser.add_argument("--bits", type=int, default=BITS, help="serial bits at 10 Gb/s")
     parser.add_argument("output", type=Path)
     args = parser.parse_args()
+    args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(sources(prbs7(args.bits)))
     print(f"wrote {args.bits} serial bits to {args.output}")
 
