@@ -109,4 +109,4 @@ Block benches in `benches/blocks` run one block with its real next stage: `pytho
 
 `.ci/run` installs the Python packages and any missing Debian tools, then runs `make check`. It expects `signoff`, ngspice and the PDK from the build machine's image.
 
-One prbs run of the whole macro takes about 80 s of one core at any corner (82 s at ss_hot in the `signoff run` above). The whole `signoff run` took 5 min 12 s on 8 cores and 36 minutes of processor time, so a 2-core machine needs about 20 minutes. The trim and dcd benches take most of it, because every held operating point is a short transient.
+One prbs run of the whole macro takes about 80 s of one core at any corner (82 s at ss_hot). A `.ci/run` in a clean clone took 5 min 38 s on an 8-core machine and 39 minutes of processor time, so a 2-core machine needs about 20 minutes. The trim and dcd benches take most of it, because every held operating point is a short transient. That run gave exactly the figures of the results table.
