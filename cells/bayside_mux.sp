@@ -5,8 +5,9 @@
 xbias VDD VSS IREF SW0 SW1 SW2 VBN VBNS bias
 
 * clock input buffer and divider
-* The 250 mV input must switch ckbuf_in's 120 um pair fully, and its 0.5 V swing must cut
-* off div2's clock pairs, which run in triode with their sources near 0.1 V.
+* The 250 mV input must switch ckbuf_in's 120 um pair fully. Its 0.5 V swing lowers the
+* clock's low level towards the threshold of div2's clock pairs, which run in triode with
+* their sources near 0.1 V; a smaller swing left the divider with no held state.
 xckin VDD VSS CKP CKN CIP CIN VBN TCKIN LCKINP LCKINN ckbuf itail=5m shift=0.12 swing=0.5 rcoil=12.5 wpair=120u ngpair=24
 xdiv VDD VSS CIP CIN MP MN VBN TDIV LMP LMN LSP LSN div2
 

@@ -22,16 +22,16 @@ xp0 D0 PG VDD VDD sg13_lv_pmos w=4u l=1u ng=1  $ 6.25 uA
 xp1 D1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2  $ 12.5 uA
 xp2 D2 PG VDD VDD sg13_lv_pmos w=16u l=1u ng=4  $ 25 uA
 xs0 VBNS SWB0 D0 VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ series switch, 1u per sixteenth
-xs1 VBNS SWB1 D1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xs2 VBNS SWB2 D2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xs1 VBNS SWB1 D1 VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ series switch, 2 sixteenths
+xs2 VBNS SWB2 D2 VDD sg13_lv_pmos w=4u l=0.13u ng=1  $ series switch, 4 sixteenths
 
 * switch drive
-xin0 SWB0 SW0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xip0 SWB0 SW0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xin1 SWB1 SW1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xip1 SWB1 SW1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xin2 SWB2 SW2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xip2 SWB2 SW2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xin0 SWB0 SW0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum size, static code
+xip0 SWB0 SW0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ twice the nmos for mobility
+xin1 SWB1 SW1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum size, static code
+xip1 SWB1 SW1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ twice the nmos for mobility
+xin2 SWB2 SW2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum size, static code
+xip2 SWB2 SW2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ twice the nmos for mobility
 
 * output diode
 xdout VBNS VBNS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2  $ 25 uA/um at mid-scale

@@ -3,7 +3,7 @@
 
 * predriver pair
 xpa PDN INP TP VSS sg13_lv_nmos w=48u l=0.13u ng=16  $ 104 uA/um at 5 mA
-xpb PDP INN TP VSS sg13_lv_nmos w=48u l=0.13u ng=16
+xpb PDP INN TP VSS sg13_lv_nmos w=48u l=0.13u ng=16  $ same as xpa
 xpt TP VBN VSS VSS sg13_lv_nmos w=800u l=0.5u ng=400  $ 5 mA, 50 units, for full output switching at ff
 
 * predriver loads
@@ -12,7 +12,7 @@ xrpn LPN PDN VSS rsil w=3u l=27.51u  $ 80 ohm less 13.0 ohm of its 2.2 nH coil
 
 * output pair
 xoa OUTN PDP TO VSS sg13_lv_nmos w=200u l=0.13u ng=50  $ 45 uA/um, wide for tail headroom at ss_hot
-xob OUTP PDN TO VSS sg13_lv_nmos w=200u l=0.13u ng=50
+xob OUTP PDN TO VSS sg13_lv_nmos w=200u l=0.13u ng=50  $ same as xoa
 xot TO VBNS VSS VSS sg13_lv_nmos w=360u l=0.5u ng=180  $ 9 mA at mid-scale, 25 uA/um
 
 * back termination

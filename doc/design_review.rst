@@ -102,5 +102,6 @@ run that covers it. A run that belongs to later work is marked as such.
        collapses the stacks at ff_cold.
      - serious
      - The divider keeps a tail mirrored from VBN. ff_cold is added to the
-       headroom run. Its clock pairs are cut off by the clock's own swing.
+       headroom run. The divider still misses the stack rules there and is
+       not static with the clock held low at tt and ff_cold (open).
      - ``make headroom`` at ff_cold.

@@ -66,7 +66,7 @@ The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off
 | SW0, SW1, SW2 | input | CMOS, static | swing code, mid-scale 100 |
 | T0 to T4 | input | CMOS, static | offset trim code, mid-scale 10000 |
 
-The data inputs are sampled on the fall of the latch clock, which follows DCKP - DCKN. Time the data source from DCKP and DCKN. The serial output leaves three 10 GHz clock periods after the clock edge that sets its bit's select half.
+The data inputs are sampled on the fall of the latch clock, which follows DCKP - DCKN. Time the data source from DCKP and DCKN.
 
 ## Offset trim
 

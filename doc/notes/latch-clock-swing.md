@@ -10,4 +10,4 @@ The latch clock pairs run at low density to keep their VGD margin at ss_bcs_cold
 
 ## Fix
 
-ckbuf_lat's second stage runs at 4 mA with a 50 um pair. CKL is now 150 to 225 mV single-ended over the corners. The latches still switch, but the swing is below plan and this stays open for the latch sizing work.
+ckbuf_lat's second stage runs at 4 mA with a 50 um pair. CKL is now 161 to 229 mV single-ended over the corners (`make div2-rate`). The latches still switch, but the swing is below plan and this stays open for the latch sizing work.

@@ -10,4 +10,4 @@ The latches sampled on CKL's rise, 52 ps after M's rise (two clock buffers), and
 
 ## Fix
 
-The latch clocks are swapped in the top level, so the latches sample on CKL's fall, half a select period later. Each retimed edge now lands 22 to 32 ps into the half where its stream is not selected at tt (`make timing`). The data is launched 100 ps later to match, and the serial output leaves three clock periods after its bit's clock edge.
+The latch clocks are swapped in the top level, so the latches sample on CKL's fall, half a select period later. Each retimed edge then landed 22 to 32 ps into the half where its stream is not selected at tt. The data is launched 100 ps later to match. After the later speed changes for ss_hot, the edges land 6 to 20 ps in at tt (`make timing`), which stays open.

@@ -6,7 +6,7 @@ The first trim run failed 5 of 30 samples at ss_hot with a latch between its rai
 
 ## Cause
 
-ngspice's `.op` returned div2's metastable point (M = 0) for every `.nodeset` that was tried, at every corner. With M at zero the latch clocks sit between their levels, and a holding latch can settle anywhere. With the clock held low, div2's master also holds too weakly at tt and ff_cold, and the divider then oscillates by itself.
+ngspice's `.op` returned div2's metastable point (M = 0) for each of the four `.nodeset` states that were tried, at tt, ss_hot and ff_cold. With M at zero the latch clocks sit between their levels, and a holding latch can settle anywhere. With the clock held low, div2's master also holds too weakly at tt and ff_cold, and the divider then oscillates by itself.
 
 ## Fix
 

@@ -10,4 +10,4 @@ At 1.14 V and 0 C the kit's threshold is about 0.52 V, and PSP reports VDS,sat n
 
 ## Fix
 
-Top pairs at 20 uA/um and clock pairs at 12.5 uA/um. Both rules then hold at ss_cold, ss_hot and ss_bcs_cold in the block benches with an ideal 0.25 V clock shift. The cost is a slow latch, whose output node RC is about 49 ps at tt against the 30 ps budget.
+Top pairs at 20 uA/um and clock pairs at 12.5 uA/um. Both rules then hold at ss_cold, ss_hot and ss_bcs_cold in the block benches with an ideal 0.25 V clock shift. The cost is a slow latch, whose output node RC is about 49 ps at tt against the 30 ps budget. The later changes for the ss_hot edge raised these densities again, and the rules now miss by a few millivolts (see the note on the ss_hot output edge).
