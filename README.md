@@ -33,6 +33,8 @@ Every figure below comes from one `signoff run signoff/bayside_mux.toml` on this
 
 The two eye plots are drawn by `make eye-plots` (`python3 -m bayside.plot_eye`) from the prbs records of that `signoff run`, folded on the select edges at the measured sampling phase.
 
+`make mc` runs the trim and dcd benches over 100 samples. Every binding row holds there too, and the 2 mV stretch residual row misses in one run of 400 (2.04 mV). Its record is in the design notes, under the plan checks.
+
 The model rows (eye over a long record, eye at 12.5 Gb/s, agreement with the transistors) have no model to run yet. Every open item is listed in `signoff/pending`.
 
 ## Getting started

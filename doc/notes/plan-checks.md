@@ -57,3 +57,18 @@ The supply and the data reference ramp from 0 to VDD in 1 ns with the clock runn
 | ff_cold | 100.3 ns | 104.3 ns | 50, toggling |
 
 The bias tree starts from IREF alone and has no self-biased loop. Its lines take about 100 ns, because IREF alone charges several picofarads of tail gates. Every other transient bench therefore starts from the operating point at full supply.
+
+## make mc
+
+`signoff sim signoff/bayside_mux.toml trim dcd --samples 100` (seeds 1 to 100) took 44 minutes on 8 cores. Every binding row holds over the 100 samples. The stretch residual row misses once.
+
+| Row | Limit | Worst over 100 samples | Where |
+| --- | --- | --- | --- |
+| Offset after trim | at most 1 LSB | 0.56 LSB | ss_hot, sample 43 |
+| Trim range | at least 20 mV | 24.4 mV | ff_cold, sample 96 |
+| Trim reach beyond the untrimmed offset | at least 0 mV | 22.9 mV | ff_cold, sample 22 |
+| Residual offset | at most 4 mV | 2.04 mV | tt, 1.14 V, 0 C, sample 22 |
+| Residual offset, stretch | at most 2 mV | 2.04 mV, missed by this one run of 400 | tt, 1.14 V, 0 C, sample 22 |
+| Duty-cycle distortion | at most 6 ps | 1.13 ps | tt, sample 22 |
+
+The untrimmed offset spreads from -1.6 to 4.0 mV over the samples, and the LSB from 1.63 to 1.91 mV.
