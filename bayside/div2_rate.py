@@ -16,8 +16,11 @@ MIN_SWING = 0.1
 def run(corner, rate):
     period = 1 / rate
     stimulus = timing.stimulus()
-    stimulus = re.sub(r"pulse\(([^ ]+) ([^ ]+) 10p 20p 20p 30p 100p\)",
-                      lambda match: f"pulse({match[1]} {match[2]} 10p 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})", stimulus)
+    stimulus, count = re.subn(r"pulse\(([^ ]+) ([^ ]+) 10p 20p 20p 30p 100p\)",
+                              lambda match: f"pulse({match[1]} {match[2]} 10p 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})", stimulus)
+    # A clock left at the prbs bench's rate would pass every case, so a missed substitution fails.
+    if count != 2:
+        raise spice.SimulationError(f"found {count} of the two clock sources of the prbs bench to set to {rate / 1e9:g} GHz")
     stop = SETTLE + CYCLES * period
     body = stimulus + (f".option method=gear reltol=1e-4\n.tran 0.5p {stop:.4g}\n.control\nrun\nset wr_singlescale\n"
                        "set wr_vecnames\nlet m = v(xdut.mp)-v(xdut.mn)\nlet ckl = v(xdut.cklp)-v(xdut.ckln)\nwrdata rate.txt m ckl\n.endc\n")

@@ -31,8 +31,11 @@ def settled(time, line):
 
 
 def run(corner):
-    stimulus = timing.stimulus().replace("vvdd vdd 0 {vdd}", f"vvdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})")
-    stimulus = stimulus.replace("vdata vdata 0 {vdd}", f"vdata vdata 0 pwl(0 0 {RAMP:g} {{vdd}})")
+    stimulus = timing.stimulus()
+    for source in ("vvdd vdd 0 {vdd}", "vdata vdata 0 {vdd}"):
+        if stimulus.count(source) != 1:
+            raise spice.SimulationError(f"the prbs bench holds no single source '{source}' to ramp")
+        stimulus = stimulus.replace(source, source.replace("{vdd}", f"pwl(0 0 {RAMP:g} {{vdd}})"))
     stimulus = "\n".join(line for line in stimulus.split("\n") if "divider_phase" not in line)
     body = stimulus + (f".option method=gear reltol=1e-4\n.tran 2p {STOP:g} uic\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
                        "let vbn = v(xdut.vbn)\nlet vbns = v(xdut.vbns)\nlet m = v(xdut.mp)-v(xdut.mn)\nwrdata powerup.txt vbn vbns m\n.endc\n")

@@ -56,6 +56,8 @@ def run(corner):
         data = edges[name][0]
         setup = [moment - data[data < moment][-1] for moment in samples if np.any(data < moment)]
         hold = [data[data > moment][0] - moment for moment in samples if np.any(data > moment)]
+        if not setup or not hold:
+            raise eye.MeasureError(f"no sampling edge of CKL with {name} edges on both sides after {START * 1e9:g} ns")
         found[f"{name}_setup_ps"] = min(setup) * 1e12
         found[f"{name}_hold_ps"] = min(hold) * 1e12
     return found

@@ -93,7 +93,7 @@ The held operating points are read at the end of a 1.2 ns transient with every i
 | `make eye-plots` | the README's eye plots, from the last signoff run's prbs records |
 | `make check` | what CI runs |
 
-Block benches in `benches/blocks` run one block with its real next stage: `python3 -m bayside.blockrun benches/blocks/drv_step.sp --corners tt,ss_hot`.
+Block benches in `benches/blocks` run one block at a time, each with a copy or a stand-in of its next stage: `python3 -m bayside.blockrun benches/blocks/drv_step.sp --corners tt,ss_hot`.
 
 ## Layout of the repository
 

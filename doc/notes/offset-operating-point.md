@@ -10,4 +10,4 @@ ngspice's `.op` returned div2's metastable point (M = 0) for each of the four `.
 
 ## Fix
 
-Each held operating point is the end of a 1.2 ns transient with every input held, the clock held high (where div2's slave holds), and the latch and divider states set by `.ic`. The run fails if the output still moves by more than 0.1 mV over its last 200 ps, or if any latch is not at its rail. The trim, dcd and headroom benches all start this way.
+Each held operating point is the end of a 1.2 ns transient with every input held, the clock held high (where div2's slave holds), and the latch and divider states set by `.ic`. The run fails if the output still moves by more than 0.1 mV over its last 200 ps, or if any latch is not at its rail. That settling bound was first 20 uV, and the residual runs at 0 and 100 C missed it with 20 to 50 uV of slow drift, so it was set to 0.1 mV, about 0.06 LSB, which the offset search cannot resolve. The trim, dcd and headroom benches all start this way.
