@@ -3,9 +3,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bayside_mux.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_low_cold,ff_low_hot,ff_wcs_cold,ff_wcs_hot,tt_low_cold
+BLOCK_BENCHES := ckbuf_step latch_step sel2_step drv_step dac_step
 SAMPLES ?= 10
 
-.PHONY: all sources sim corners mc trim test check coil headroom timing div2-rate powerup pending eye-plots
+.PHONY: all sources sim corners crossings mc trim test check coil headroom timing div2-rate powerup pending eye-plots
 
 all: sources
 
@@ -20,6 +23,11 @@ sim: sources
 corners: sources
 	$(SIGNOFF) sim $(CONFIG) prbs --corner tt,ss_hot,ss_cold,ff_cold
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss_hot,ff_cold
+
+# the prbs bench and each block's shortest bench at the crossings, then where the retimed edges land
+crossings: sources
+	$(SIGNOFF) sim $(CROSSINGS) prbs $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings
+	$(PYTHON) -m bayside.timing --corners $(CROSSING_CORNERS)
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) trim dcd --samples 100

@@ -1,5 +1,6 @@
 """Headroom of every stacked device at the slow and fast corners, clock held in each phase."""
 
+import argparse
 import sys
 
 from . import macro, netlist, spice
@@ -54,8 +55,11 @@ def run(corner, clock_high):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="headroom of every stacked device, clock held in each phase")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of benches/crossings.toml")
+    args = parser.parse_args()
     misses = 0
-    for corner in CORNERS:
+    for corner in args.corners.split(","):
         for clock_high in (False, True):
             misses += run(corner, clock_high)
     print(f"headroom_misses = {misses}")

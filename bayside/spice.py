@@ -5,20 +5,10 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import corners
+
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "libs.tech/ngspice/models"
-
-# Corners of the specification, and the crossings run once before the corners close
-CORNERS = {
-    "tt": ("tt", "typ", 1.2, 27),
-    "ss_hot": ("ss", "wcs", 1.14, 100),
-    "ss_cold": ("ss", "wcs", 1.14, 0),
-    "ff_cold": ("ff", "bcs", 1.26, 0),
-    "ss_bcs_cold": ("ss", "bcs", 1.14, 0),
-    "ss_bcs_hot": ("ss", "bcs", 1.14, 100),
-    "ff_low_hot": ("ff", "bcs", 1.14, 100),
-    "ff_wcs": ("ff", "wcs", 1.26, 0),
-}
 
 
 class SimulationError(RuntimeError):
@@ -34,16 +24,16 @@ def kit():
 
 def header(corner, vdd=None, temp=None, seed=None):
     """Model, temperature and supply lines, as a deck's opening."""
-    process, passives, corner_vdd, corner_temp = CORNERS[corner]
+    found = corners.get(corner)
     folder = kit() / MODELS
     end = "_mismatch" if seed else ""
     lines = [
-        f".lib {folder}/cornerMOSlv.lib mos_{process}{end}",
-        f".lib {folder}/cornerRES.lib res_{passives}{end}",
-        f".lib {folder}/cornerCAP.lib cap_{passives}{end}",
+        f".lib {folder}/cornerMOSlv.lib mos_{found.process}{end}",
+        f".lib {folder}/cornerRES.lib res_{found.passives}{end}",
+        f".lib {folder}/cornerCAP.lib cap_{found.passives}{end}",
         f".option seed={seed or 1}",
-        f".temp {corner_temp if temp is None else temp}",
-        f".param vdd={corner_vdd if vdd is None else vdd}",
+        f".temp {found.temp if temp is None else temp}",
+        f".param vdd={found.vdd if vdd is None else vdd}",
         f'.include "{ROOT}/models/coil.lib"',
     ]
     return "\n".join(lines) + "\n"

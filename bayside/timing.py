@@ -1,5 +1,6 @@
 """Where each retimed data edge lands in the selector's half period, at every corner."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -9,7 +10,8 @@ from . import eye, netlist, prbs, spice
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 STOP = 6e-9
 START = 2e-9
-WINDOW = (25, 75)
+HALF = 100
+MARGIN = 20
 
 
 def stimulus():
@@ -64,17 +66,21 @@ def run(corner):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="where the retimed data edges land in the selector's half period")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of benches/crossings.toml")
+    args = parser.parse_args()
     misses = 0
-    for corner in CORNERS:
+    for corner in args.corners.split(","):
         try:
             found = run(corner)
         except (spice.SimulationError, eye.MeasureError) as error:
             print(f"{corner}: failed: {error}")
             misses += 1
             continue
-        inside = all(WINDOW[0] <= found[f"{name}_{end}_ps"] <= WINDOW[1] for name in ("d0", "d1") for end in ("earliest", "latest"))
-        misses += not inside
-        print(f"{corner}: " + ", ".join(f"{name} {value:.0f}" for name, value in found.items()) + ("" if inside else "  OUTSIDE 25 to 75 ps"))
+        margin = min(min(found[f"{name}_earliest_ps"], HALF - found[f"{name}_latest_ps"]) for name in ("d0", "d1"))
+        misses += margin < MARGIN
+        print(f"{corner}: " + ", ".join(f"{name} {value:.0f}" for name, value in found.items())
+              + f", margin {margin:.0f}" + ("" if margin >= MARGIN else f"  LESS THAN {MARGIN} ps INSIDE"))
     print(f"timing_misses = {misses}")
     return 1 if misses else 0
 

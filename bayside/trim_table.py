@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import macro, netlist, spice, trim
+from . import corners, macro, netlist, spice, trim
 from .trim_bench import trim_memo
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -17,7 +17,7 @@ def prepare(folder, corner, seed):
     """The header and cell netlist that signoff would hand the trim bench."""
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    process, passives, vdd, temp = spice.CORNERS[corner]
+    vdd, temp = corners.get(corner).vdd, corners.get(corner).temp
     (folder / "header.spice").write_text(spice.header(corner, seed=seed))
     (folder / "cells.spice").write_text(netlist.cell_text())
     return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
