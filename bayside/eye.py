@@ -51,8 +51,8 @@ def crossings(time, value, level=0.0):
     return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
 
 
-def select_edges(time, select, tck0, ui, settle=SETTLE):
-    """M's edges after its start-up and the clock edge that each follows. M must rise only after even clock edges."""
+def select_edges(time, select, tck0, ui, settle=SETTLE, parity=0):
+    """M's edges after its start-up and the clock edge that each follows. M must rise only after clock edges of the given parity."""
     times, signs = crossings(time, select)
     times, signs = times[times > settle], signs[times > settle]
     if len(times) < 4:
@@ -60,8 +60,8 @@ def select_edges(time, select, tck0, ui, settle=SETTLE):
     if np.any(np.abs(np.diff(times) - ui) > ui / 2):
         raise MeasureError("the divider's output does not toggle once per clock period")
     triggers = np.floor((times - tck0) / ui).astype(int)
-    if np.any(triggers[signs > 0] % 2):
-        raise MeasureError("the divider took the other phase: M rose after an odd clock edge")
+    if np.any(triggers[signs > 0] % 2 != parity):
+        raise MeasureError(f"the divider took the other phase: M rose after an {('even', 'odd')[1 - parity]} clock edge")
     return times, triggers
 
 
@@ -155,14 +155,14 @@ def drift(time, line, start=START, span=1e-9):
 COLUMNS = ("outp", "outn", "mp", "mn", "vbn", "vbns", "ivdd")
 
 
-def measure(table, serial, vdd, tck0=prbs.TCK0, ui=prbs.UI, start=START):
+def measure(table, serial, vdd, tck0=prbs.TCK0, ui=prbs.UI, start=START, parity=0, latency=prbs.LATENCY):
     time = table["time"]
     for name in ("vbn", "vbns"):
         if (moved := drift(time, table[name], start)) > BIAS_DRIFT:
             raise MeasureError(f"{name} moved by {moved * 100:.2f}% over the record, more than {BIAS_DRIFT * 100:g}%")
     differential = table["outp"] - table["outn"]
-    edges, triggers = select_edges(time, table["mp"] - table["mn"], tck0, ui)
-    found = eye(time, differential, edges, triggers, serial, start, ui)
+    edges, triggers = select_edges(time, table["mp"] - table["mn"], tck0, ui, parity=parity)
+    found = eye(time, differential, edges, triggers, serial, start, ui, latency)
     figures = {
         "eye_mv": found["eye"] * 1e3,
         "bit_errors": found["errors"],

@@ -14,17 +14,18 @@ def select_signal(time, tck0=prbs.TCK0, ui=prbs.UI, delay=30e-12, odd=False):
     return np.where(high, 0.15, -0.15)
 
 
-def output(time, serial, amplitude=0.2, delay=60e-12, rise=30e-12, fall=30e-12, slow=None, tck0=prbs.TCK0, ui=prbs.UI, select_delay=30e-12):
-    """Differential output: UI n starts at the select edge after clock edge n plus delay, carrying bit n - LATENCY.
+def output(time, serial, amplitude=0.2, delay=60e-12, rise=30e-12, fall=30e-12, slow=None, tck0=prbs.TCK0, ui=prbs.UI,
+           select_delay=30e-12, latency=prbs.LATENCY):
+    """Differential output: UI n starts at the select edge after clock edge n plus delay, carrying bit n - latency.
 
     Edges are linear ramps of the given full durations. slow = (UI index, duration) makes one edge slower."""
     value = np.full_like(time, -amplitude)
     previous = 0
-    for index in range(prbs.LATENCY, len(serial) + prbs.LATENCY):
+    for index in range(latency, len(serial) + latency):
         start = tck0 + index * ui + select_delay + delay
         if start > time[-1]:
             break
-        bit = serial[index - prbs.LATENCY]
+        bit = serial[index - latency]
         if bit != previous:
             duration = rise if bit else fall
             if slow is not None and slow[0] == index:
@@ -39,7 +40,7 @@ def output(time, serial, amplitude=0.2, delay=60e-12, rise=30e-12, fall=30e-12, 
 def record(serial, stop=16.6e-9, odd=False, current=-0.035, vbn_end=0.5, **options):
     time = np.arange(0.0, stop, STEP)
     select = select_signal(time, odd=odd)
-    differential = output(time, serial, **options)
+    differential = output(time, serial, latency=prbs.LATENCY + odd, **options)
     vbn = np.linspace(0.5, vbn_end, len(time))
     return {
         "time": time,
@@ -51,3 +52,30 @@ def record(serial, stop=16.6e-9, odd=False, current=-0.035, vbn_end=0.5, **optio
         "vbns": np.full_like(time, 0.6),
         "ivdd": np.full_like(time, current),
     }
+
+
+def square(time, moments, values, amplitude=0.25):
+    """A differential signal that takes values[k] (0 or 1) at moments[k], with 20 ps ramps."""
+    level = np.full_like(time, -amplitude if not values[0] else amplitude)
+    for moment, value in zip(moments[1:], values[1:]):
+        target = amplitude if value else -amplitude
+        ramp = np.clip((time - moment) / 20e-12 + 0.5, 0, 1)
+        level = np.where(time >= moment - 10e-12, (1 - ramp) * level + ramp * target, level)
+    return level
+
+
+def phases_record(serial, phase=0, dck_lag=126e-12, shift=0.0, **options):
+    """A phases bench record: DCK rises dck_lag after the clock edges of the phase's parity, and each
+    stream's bit j crosses at the pins LAUNCH (plus shift) after DCK's rise j + 1."""
+    from bayside import phases
+    table = record(serial, odd=bool(phase), **options)
+    time = table["time"]
+    rises = prbs.TCK0 + (np.arange(0, 84) * 2 + phase) * prbs.UI + dck_lag
+    order = np.argsort(np.concatenate([rises, rises + prbs.UI]))
+    dck = square(time, np.concatenate([rises, rises + prbs.UI])[order], np.array([1] * len(rises) + [0] * len(rises))[order])
+    streams = prbs.split(serial)
+    for name, bits in zip(("d0", "d1"), streams):
+        count = min(len(bits), len(rises) - 1)
+        table[name] = square(time, rises[1:count + 1] + phases.LAUNCH + shift, bits[:count])
+    table["dck"] = dck
+    return table
