@@ -8,7 +8,7 @@ CROSSING_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_low_cold,ff_low_hot,ff_wcs_cold,ff
 BLOCK_BENCHES := ckbuf_step latch_step sel2_step drv_step dac_step
 SAMPLES ?= 10
 
-.PHONY: all sources sim corners crossings mc trim test check coil headroom timing div2-rate powerup pending eye-plots
+.PHONY: all sources sim corners crossings currents mc trim test check coil headroom timing div2-rate powerup pending eye-plots
 
 all: sources
 
@@ -30,6 +30,9 @@ corners: sources
 crossings: sources
 	-$(SIGNOFF) sim $(CROSSINGS) prbs $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings
 	$(PYTHON) -m bayside.timing --corners $(CROSSING_CORNERS)
+
+currents:
+	$(PYTHON) -m bayside.currents --corner tt
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) trim dcd --samples 100
