@@ -6,9 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_low_cold,ff_low_hot,ff_wcs_cold,ff_wcs_hot,tt_low_cold
 BLOCK_BENCHES := ckbuf_step latch_step sel2_step drv_step dac_step
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/draw.py layout/rules.py layout/picture.py,$(wildcard layout/*.py)))
 SAMPLES ?= 10
 
-.PHONY: all sources sim corners crossings currents mc trim test check coil headroom timing div2-rate powerup pending eye-plots
+.PHONY: all sources layout extract layout-pictures sim corners crossings currents mc trim test check coil headroom timing div2-rate powerup pending eye-plots
 
 all: sources
 
@@ -18,6 +21,20 @@ benches/prbs_sources.inc: bayside/prbs.py
 	$(PYTHON) -m bayside.prbs $@
 benches/phase_sources.inc: bayside/prbs.py
 	$(PYTHON) -m bayside.prbs --raw $@
+
+# drawn cells: GDS from the scripts, the two measured rules, then LVS and extraction
+layout: $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON) layout/rules.py $^
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r $<
+
+extract: layout
+	@for cell in $(DRAWN); do echo "signoff extract $$cell"; $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
+
+layout-pictures: layout
+	@for cell in $(DRAWN); do $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png -r layout/picture.py || exit 1; done
 
 sim: sources
 	$(SIGNOFF) sim $(CONFIG) prbs --corner tt

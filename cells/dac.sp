@@ -49,12 +49,8 @@ xu3b M3 VBN VSS VSS sg13_lv_nmos w=89.6u l=0.5u ng=32  $ lower half of the unit 
 xu4a S4 VBN M4 VSS sg13_lv_nmos w=179.2u l=0.5u ng=64  $ 16 units
 xu4b M4 VBN VSS VSS sg13_lv_nmos w=179.2u l=0.5u ng=64  $ lower half of the unit stack
 
-* wire loads
-xcws0 S0 VSS cparasitic c=3f  $ short local
-xcws1 S1 VSS cparasitic c=3f  $ short local
-xcws2 S2 VSS cparasitic c=5f  $ across the array
-xcws3 S3 VSS cparasitic c=5f  $ across the array
-xcws4 S4 VSS cparasitic c=8f  $ across the array
-xcwop OUTP VSS cparasitic c=10f  $ route to driver
-xcwon OUTN VSS cparasitic c=10f  $ route to driver
+* spare unit
+* The 32nd place of the unit array keeps its gates on VBN, so that every unit sees the
+* same neighbours, and its drains and sources sit on VSS, so it carries no current.
+xspare VSS VBN VSS VSS sg13_lv_nmos w=22.4u l=0.5u ng=8  $ both halves of one unit
 .ends dac
