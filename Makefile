@@ -87,6 +87,7 @@ check:
 	cmp build/phase_sources.inc benches/phase_sources.inc
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m bayside.coil_q
+	$(MAKE) --no-print-directory layout extract
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 

@@ -35,6 +35,10 @@ xsel VDD VSS Q2P Q2N Q5P Q5N MP MN SOP SON LSOP LSON VBN sel2
 xdrv VDD VSS SOP SON OUTP OUTN VBN VBNS LPDP LPDN LOUTP LOUTN drv
 xdac VDD VSS T0 T1 T2 T3 T4 OUTP OUTN VBN dac
 
+* routes between drawn cells, from the floorplan
+xcwdacp OUTP VSS cparasitic c=4f  $ dac to driver, 50 um of Metal3
+xcwdacn OUTN VSS cparasitic c=4f  $ dac to driver, 50 um of Metal3
+
 * peaking coils, off core
 * The selector, predriver and output coils were set by sweeps of the whole macro for the
 * ss_hot output edge. They sit above m = 0.35, which leaves 10% overshoot at ff_cold.
