@@ -7,12 +7,12 @@ xpb PDP INN TP VSS sg13_lv_nmos w=48u l=0.13u ng=16  $ same as xpa
 xpt TP VBN VSS VSS sg13_lv_nmos w=800u l=0.5u ng=400  $ 5 mA, 50 units, for full output switching at ff
 
 * predriver loads
-xrpp LPP PDP VSS rsil w=3u l=27.51u  $ 80 ohm less 13.0 ohm of its 2.2 nH coil
-xrpn LPN PDN VSS rsil w=3u l=27.51u  $ 80 ohm less 13.0 ohm of its 2.2 nH coil
+xrpp LPP PDP VSS rsil w=3u l=36.11u  $ 100 ohm less 13.0 ohm of its 2.2 nH coil
+xrpn LPN PDN VSS rsil w=3u l=36.11u  $ 100 ohm less 13.0 ohm of its 2.2 nH coil
 
 * output pair
-xoa OUTN PDP TO VSS sg13_lv_nmos w=200u l=0.13u ng=50  $ 45 uA/um, wide for tail headroom at ss_hot
-xob OUTP PDN TO VSS sg13_lv_nmos w=200u l=0.13u ng=50  $ same as xoa
+xoa OUTN PDP TO VSS sg13_lv_nmos w=170u l=0.13u ng=34  $ 53 uA/um, narrowest that keeps the tail 50 mV above VDS,sat at ss_hot
+xob OUTP PDN TO VSS sg13_lv_nmos w=170u l=0.13u ng=34  $ same as xoa
 xot TO VBNS VSS VSS sg13_lv_nmos w=360u l=0.5u ng=180  $ 9 mA at mid-scale, 25 uA/um
 
 * back termination
