@@ -23,6 +23,8 @@ benches/phase_sources.inc: bayside/prbs.py
 	$(PYTHON) -m bayside.prbs --raw $@
 
 # drawn cells: GDS from the scripts, the two measured rules, then LVS and extraction
+# Magic writes one device a finger, which slows every transient several times, so the
+# simulated netlist has each set of parallel fingers merged into one device.
 layout: $(DRAWN:%=build/gds/%.gds)
 	$(PYTHON) layout/rules.py $^
 
@@ -31,7 +33,8 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -r $<
 
 extract: layout
-	@for cell in $(DRAWN); do echo "signoff extract $$cell"; $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
+	@for cell in $(DRAWN); do echo "signoff extract $$cell"; $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) -m bayside.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 layout-pictures: layout
 	@for cell in $(DRAWN); do $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png -r layout/picture.py || exit 1; done

@@ -1,0 +1,20 @@
+# Slow transients on the extracted DAC
+
+## What was seen
+
+With the DAC's extraction in the macro, one prbs run took about 9 minutes of one core (`signoff sim benches/crossings.toml prbs --corner ss_bcs_cold,ss_hot,ff_low_cold,ff_cold,tt -j 3`), against about 110 s with the schematic DAC.
+
+## Cause
+
+Magic writes one device for each finger. The DAC's 47 devices came out as 542, so the extracted DAC alone held five times as many MOS instances as the rest of the macro. The drawn selector and driver would add about 1,100 more.
+
+## Fix
+
+`make extract` now merges every set of parallel fingers (same drain, gate, source, bulk, model and length) into one device with the summed width, finger count and junction areas, and keeps every extracted capacitor (`python3 -m bayside.merge_fingers`, written to build/merged). signoff/bayside_mux.toml simulates that netlist through its `extracted` key, so signoff still matches it against the schematic. The drawn cells' own configurations keep Magic's netlist.
+
+On the same revision at tt, `signoff sim signoff/bayside_mux.toml prbs --corner tt` gave these figures:
+
+| Netlist of the DAC | Eye | Rise | Fall | Power | Run time |
+| --- | --- | --- | --- | --- | --- |
+| Magic's, one device a finger | 440.13 mV | 23.66 ps | 23.47 ps | 48.54 mW | about 9 min |
+| fingers merged | 440.46 mV | 23.55 ps | 23.35 ps | 48.54 mW | 110 s |
