@@ -19,11 +19,4 @@ xot TO VBNS VSS VSS sg13_lv_nmos w=360u l=0.5u ng=180  $ 9 mA at mid-scale, 25 u
 xrop LOP OUTP VSS rsil w=8u l=51.62u  $ 50 ohm less 3.8 ohm of its 0.6 nH coil
 xron LON OUTN VSS rsil w=8u l=51.62u  $ 50 ohm less 3.8 ohm of its 0.6 nH coil
 
-* wire loads
-xcwtp TP VSS cparasitic c=10f  $ tail strap
-xcwpdp PDP VSS cparasitic c=10f  $ predriver to output pair
-xcwpdn PDN VSS cparasitic c=10f  $ predriver to output pair
-xcwto TO VSS cparasitic c=15f  $ wide tail strap
-xcwop OUTP VSS cparasitic c=15f  $ route to pad
-xcwon OUTN VSS cparasitic c=15f  $ route to pad
 .ends drv
