@@ -92,8 +92,11 @@ def spacing(layout, top, rule):
         return 0, float("inf")
     reach = int(round(max(2 * rule.space, 1.0) / layout.dbu))
     run = int(round(rule.run_above / layout.dbu)) + 1
-    pairs = metal.separation_check(wide, reach, False, db.Metrics.Euclidian, None, run, None)
-    distances = [pair.distance() * layout.dbu for pair in pairs.each() if pair.distance() > 0]
+    pairs = list(metal.separation_check(wide, reach, False, db.Metrics.Euclidian, None, run, None).each())
+
+    # The separation check skips a wide line beside another wide line, so measure those apart.
+    pairs += list(wide.space_check(reach, False, db.Metrics.Euclidian, None, run, None).each())
+    distances = [pair.distance() * layout.dbu for pair in pairs if pair.distance() > 0]
     closest = min(distances, default=float("inf"))
     return sum(distance < rule.space - 1e-9 for distance in distances), closest
 

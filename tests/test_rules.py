@@ -117,3 +117,18 @@ def test_violation_exits_non_zero(tmp_path):
     path = gds(tmp_path, [(M1, 0, 0, 1, 5), (M1, 1.2, 0, 1.4, 5), (rules.ACTIV, 0, 0, 1, 1), (rules.PSD, 0, 0, 1, 1)])
     sys.argv = ["rules.py", str(path)]
     assert rules.main() == 1
+
+
+def test_two_wide_lines_too_close(tmp_path):
+    print("drawing two wide Metal2 lines 0.2 um apart")
+    path = gds(tmp_path, [(M2, 0, 0, 3, 20), (M2, 3.2, 0, 6.2, 20)])
+    count, closest = figures(path, "M2.e")
+    assert count == 1
+    assert closest == pytest.approx(0.2, abs=0.001)
+
+
+def test_two_wide_lines_far_enough(tmp_path):
+    path = gds(tmp_path, [(M2, 0, 0, 3, 20), (M2, 3.3, 0, 6.3, 20)])
+    count, closest = figures(path, "M2.e")
+    assert count == 0
+    assert closest == pytest.approx(0.3, abs=0.001)
