@@ -36,4 +36,7 @@ Every area takes its vias from one fill only, extension fills start 0.3 um clear
 ## Open items
 
 - The predriver loads (rsil, w = 3 um) carry up to 5 mA when the pair is fully switched. The process specification (section 2.7) gives rsil no density figure and limits it by its contacts at 0.3 mA each. The PCell's end contact spans 8 contact pitches, which allows 2.4 mA. The width is fixed by the schematic.
-- layout/rules.py does not report the spacing between two wide lines: its separation check finds no pair when both lines are wider than the rule's width. Two 3 um lines of Metal2 0.2 um apart read "none". The kit's DRC deck in the sign-off covers these rules, and drv's closest wide-to-wide spacing is 0.3 um.
+
+## Spacing between two wide lines not measured
+
+layout/rules.py did not report the spacing between two wide lines, because KLayout's separation check between the metal and its wide part skips a pair where both lines are wide. Two 3 um lines of Metal2 0.2 um apart read "none". rules.py now adds a space check among the wide lines themselves, and tests/test_rules.py holds that case and a legal one 0.3 um apart. `python3 layout/rules.py build/gds/dac.gds build/gds/drv.gds` then gave 0 violations.
