@@ -82,6 +82,8 @@ The held operating points are read at the end of a 1.2 ns transient with every i
 | --- | --- |
 | `make sim` | the prbs bench at tt: PRBS7 at 10 Gb/s, eye, bit errors, edges and power |
 | `make corners` | the prbs bench at the four corners and the trim bench at its three |
+| `make crossings` | the prbs bench and every block bench at the crossings of process, passives, supply and temperature, then `bayside.timing` there |
+| `make currents` | the supply current of every block at tt, added up against the supply |
 | `make mc` | the trim and dcd benches over 100 fixed-seed mismatch samples |
 | `make trim` | the production trim of a sample set, written as a table of codes |
 | `make test` | the measurement and search tests (pytest) |
@@ -91,9 +93,12 @@ The held operating points are read at the end of a 1.2 ns transient with every i
 | `make div2-rate` | whether div2 divides with its real loads at 10 GHz at every corner and at 12 GHz |
 | `make powerup` | a supply ramp: when VBN and VBNS settle to 0.5%, and whether div2 then toggles |
 | `make eye-plots` | the README's eye plots, from the last signoff run's prbs records |
+| `make layout` | draws every cell of `layout/` into `build/gds` and measures LU.b and the wide-metal spacings (`layout/rules.py`) |
+| `make extract` | LVS and extraction of every drawn cell by `signoff extract`, then the fingers merged for the macro's runs |
+| `make layout-pictures` | the layout pictures in `doc/` |
 | `make check` | what CI runs |
 
-Block benches in `benches/blocks` run one block at a time, each with a copy or a stand-in of its next stage: `python3 -m bayside.blockrun benches/blocks/drv_step.sp --corners tt,ss_hot`.
+Block benches in `benches/blocks` run one block at a time, each with a copy or a stand-in of its next stage. They are benches of `benches/crossings.toml`, which adds the crossing corners to the project's configuration: `signoff sim benches/crossings.toml drv_step --corner tt,ss_hot`.
 
 ## Layout of the repository
 
