@@ -33,7 +33,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -r $<
 
 extract: layout
-	@for cell in $(DRAWN); do echo "signoff extract $$cell"; $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	@for cell in $(DRAWN); do echo "signoff extract $$cell"; $(SIGNOFF) extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
 		$(PYTHON) -m bayside.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 layout-pictures: layout

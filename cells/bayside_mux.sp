@@ -38,6 +38,8 @@ xdac VDD VSS T0 T1 T2 T3 T4 OUTP OUTN VBN dac
 * routes between drawn cells, from the floorplan
 xcwdacp OUTP VSS cparasitic c=4f  $ dac to driver, 50 um of Metal3
 xcwdacn OUTN VSS cparasitic c=4f  $ dac to driver, 50 um of Metal3
+xcwsop SOP VSS cparasitic c=4.5f  $ selector to driver, 60 um of Metal3
+xcwson SON VSS cparasitic c=4.5f  $ selector to driver, 60 um of Metal3
 xcwpadp OUTP VSS cparasitic c=9.5f  $ driver to pad, 100 um of 10 um TopMetal2
 xcwpadn OUTN VSS cparasitic c=9.5f  $ driver to pad, 100 um of 10 um TopMetal2
 
@@ -46,6 +48,8 @@ xcwloutp LOUTP VSS cparasitic c=7.8f  $ 80 um of 4 um TopMetal1
 xcwloutn LOUTN VSS cparasitic c=7.8f  $ 80 um of 4 um TopMetal1
 xcwlpdp LPDP VSS cparasitic c=10.3f  $ 120 um of 2 um TopMetal1
 xcwlpdn LPDN VSS cparasitic c=10.3f  $ 120 um of 2 um TopMetal1
+xcwlsop LSOP VSS cparasitic c=12.9f  $ 150 um of 2 um TopMetal1
+xcwlson LSON VSS cparasitic c=12.9f  $ 150 um of 2 um TopMetal1
 
 * peaking coils, off core
 * The selector, predriver and output coils were set by sweeps of the whole macro for the

@@ -22,10 +22,10 @@ xsb sb SP tail VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on M
 * tail
 xtail tail VBN VSS VSS sg13_lv_nmos w=320u l=0.5u ng=160 $ 2 mA, 20 units
 
-* wire loads
-xcwoutp OUTP VSS cparasitic c=15f $ 100 um route to predriver
-xcwoutn OUTN VSS cparasitic c=15f $ 100 um route to predriver
-xcwsa sa VSS cparasitic c=5f $ local
-xcwsb sb VSS cparasitic c=5f $ local
-xcwtail tail VSS cparasitic c=5f $ local
+* end dummies
+* Each pair row ends in a dummy finger at each side, with its gate on VSS and both
+* diffusions on the row's common source, so the outer fingers see the same neighbours.
+xadum sa VSS sa VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ A row, one finger each end
+xbdum sb VSS sb VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ B row, one finger each end
+xsdum tail VSS tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ select row, one finger each end
 .ends sel2

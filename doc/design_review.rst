@@ -3,8 +3,10 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, by
 reviewers who had no part in it and who worked concrete cases by hand. A second
-reading of the plan added three cases (S1 to S3). Each finding below names the
-run that covers it. A run that belongs to later work is marked as such.
+reading of the plan added three cases (S1 to S3). The plan for closing the
+corners and drawing the core was read the same way, which added D0 to D6. Each
+finding below names the run that covers it. A run that belongs to later work is
+marked as such.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +107,57 @@ run that covers it. A run that belongs to later work is marked as such.
        headroom run. The divider still misses the stack rules there and is
        not static with the clock held low at tt and ff_cold (open).
      - ``make headroom`` at ff_cold.
+   * - D0
+     - ss devices with bcs passives at 1.14 V and 0 C gave a 236.6 mV eye,
+       because rsil at 0.79 times typical shrinks every swing while the
+       predriver and output pair were not switched fully.
+     - serious
+     - 100 ohm predriver loads and a 170 um output pair, so the output stage
+       limits. The crossing is a corner of the project's configuration.
+     - ``prbs`` at ss_bcs_cold in every ``signoff run`` (268.0 mV on the
+       schematic selector and driver, 291.6 mV with the drawn driver).
+   * - D1
+     - A divider clock coupled through a capacitor decays when it stops, and
+       the divider then free-runs and has no held state.
+     - serious
+     - The divider's clock stays DC-coupled from ckbuf_in.
+     - The div2 hold row, where it is built (see the open items otherwise).
+   * - D2
+     - Nets that leave a drawn cell are in no extracted netlist.
+     - serious
+     - The top netlist loads the selector-to-driver route, the DAC and pad
+       routes and every coil feed of the drawn cells, sized from the
+       floorplan ("Floorplan and the routes between cells", Routes).
+     - ``rise`` and ``fall`` rows on the extracted core in every
+       ``signoff run``.
+   * - D3
+     - The tails' nominal currents add to 52 mW, more than the 48.7 mW
+       measured, because tails below VDS,sat carry less.
+     - serious
+     - Each block's current is read in the tt run and added up against the
+       supply; power stays under 50 mW at tt.
+     - ``power`` row; ``make currents`` and the current table of the README.
+   * - D4
+     - Peaking is strongest with bcs passives at 0 C, which ff_cold covers
+       only at 1.26 V.
+     - moderate
+     - ff with bcs passives at 1.14 V and 0 C is one of the crossings.
+     - ``make crossings`` at ff_low_cold (prbs 333.7 mV, 0 errors, on the
+       schematic selector and driver).
+   * - D5
+     - SW = 111 with T at either end puts 5.7 mA in one back-termination
+       rsil at 100 C, more than the mid-code current.
+     - moderate
+     - The driver's output metal, tail strap and back-termination contacts
+       are sized for 10.7 mA and 5.7 mA, stated in ``layout/drv.py``.
+     - ``signoff run signoff/drv.toml``, whose ``drv_edge`` row runs at
+       SW = 111. The predriver loads' contacts (2.4 mA against 5 mA) stay
+       open.
+   * - D6
+     - A wide-metal rule without its run length flags legal stubs, and a
+       patch to a layout script does nothing unless the copy draws anew.
+     - moderate
+     - ``layout/rules.py`` applies each spacing only over its run, and the
+       layout fault rebuilds the layout.
+     - ``tests/test_rules.py`` (a legal short run and a long illegal one);
+       ``signoff run signoff/dac.toml --only faults``.

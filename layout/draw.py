@@ -93,8 +93,12 @@ class Device:
 
     def gate_strap(self, above=True):
         """Join every gate finger by a poly bar beyond the active, contacted to Metal1; returns the Metal1 box."""
+        return self.gate_group(0, len(self.gates) - 1, above)
+
+    def gate_group(self, first, last, above=True):
+        """Join gate fingers first to last by a poly bar beyond the active, contacted to Metal1; returns the Metal1 box."""
         canvas = self.canvas
-        left, right = self.gates[0][0], self.gates[-1][2]
+        left, right = self.gates[first][0], self.gates[last][2]
         middle_x = (left + right) / 2
 
         # a single short gate gets a bar wide enough for its contact

@@ -1,0 +1,147 @@
+* sel2 bench: output edge into the predriver's input pair, inputs from their real loads
+.include ../cells/sel2.sp
+
+.param tbit=100p tedge=20p tfirst=300p
+.param ilatch=1.15m imaster=3.86m
+.csparam tbit={tbit} tfirst={tfirst}
+
+* supply and tail bias
+* VBN comes from 100 uA into a copy of the bias cell's unit diode, as the macro makes it.
+vvdd vdd 0 {vdd}
+iref vdd vbn 100u
+xdiode vbn vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+
+* selector and its coils
+xsel vdd 0 ap an bp bn sp sn outp outn lp ln vbn sel2
+xlp vdd lp 0 coil l=3.5n
+xln vdd ln 0 coil l=3.5n
+
+* next stage, the predriver's input pair with its tail and loads
+xpa pdn outp tp 0 sg13_lv_nmos w=48u l=0.13u ng=16
+xpb pdp outn tp 0 sg13_lv_nmos w=48u l=0.13u ng=16
+xpt tp vbn 0 0 sg13_lv_nmos w=800u l=0.5u ng=400
+xrpp lpp pdp 0 rsil w=3u l=36.11u
+xrpn lpn pdn 0 rsil w=3u l=36.11u
+xlpp vdd lpp 0 coil l=2.2n
+xlpn vdd lpn 0 coil l=2.2n
+
+* select: div2's M from the master's loads below its 0.25 V shift
+* Each side is a source whose low level is the master's switched current through that
+* corner's load and coil, behind a copy of the load resistor. The coil is left out of the
+* path because it would ring against sel2's gates alone, without the rest of M's load.
+* The shift resistor carries both div2 tails, as in div2.
+xrtop vdd top 0 rppd w=12u l=1.156u
+itop top 0 8.1m
+irepm 0 repm 1m
+xrepm repm 0 0 rsil w=2u l=17.31u
+vsel s 0 pulse(0 1 {tfirst-tedge/2} {tedge} {tedge} {tbit-tedge} {2*tbit})
+bsp spsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 13.0)*(1 - v(s))
+bsn snsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 13.0)*v(s)
+xrmp spsrc sp 0 rsil w=2u l=17.31u
+xrmn snsrc sn 0 rsil w=2u l=17.31u
+
+* data: latches L2 and L5, as sources behind copies of their load resistors
+* Serial bits from tfirst: 0 0 0 0 1 1 1 1 0 0 1 1 0 1 1 0 0 1 1 1 0 0 0 1 1 0 0 1 0 0 1 1 0 0.
+* B carries the even bits and A the odd ones; each changes halfway through the other's bit.
+va a 0 pwl(0 0
++ {tfirst+4.5*tbit-tedge/2} 0 {tfirst+4.5*tbit+tedge/2} 1
++ {tfirst+8.5*tbit-tedge/2} 1 {tfirst+8.5*tbit+tedge/2} 0
++ {tfirst+10.5*tbit-tedge/2} 0 {tfirst+10.5*tbit+tedge/2} 1
++ {tfirst+14.5*tbit-tedge/2} 1 {tfirst+14.5*tbit+tedge/2} 0
++ {tfirst+16.5*tbit-tedge/2} 0 {tfirst+16.5*tbit+tedge/2} 1
++ {tfirst+20.5*tbit-tedge/2} 1 {tfirst+20.5*tbit+tedge/2} 0
++ {tfirst+22.5*tbit-tedge/2} 0 {tfirst+22.5*tbit+tedge/2} 1
++ {tfirst+24.5*tbit-tedge/2} 1 {tfirst+24.5*tbit+tedge/2} 0
++ {tfirst+26.5*tbit-tedge/2} 0 {tfirst+26.5*tbit+tedge/2} 1
++ {tfirst+28.5*tbit-tedge/2} 1 {tfirst+28.5*tbit+tedge/2} 0
++ {tfirst+30.5*tbit-tedge/2} 0 {tfirst+30.5*tbit+tedge/2} 1
++ {tfirst+32.5*tbit-tedge/2} 1 {tfirst+32.5*tbit+tedge/2} 0)
+vb b 0 pwl(0 0
++ {tfirst+3.5*tbit-tedge/2} 0 {tfirst+3.5*tbit+tedge/2} 1
++ {tfirst+7.5*tbit-tedge/2} 1 {tfirst+7.5*tbit+tedge/2} 0
++ {tfirst+9.5*tbit-tedge/2} 0 {tfirst+9.5*tbit+tedge/2} 1
++ {tfirst+11.5*tbit-tedge/2} 1 {tfirst+11.5*tbit+tedge/2} 0
++ {tfirst+13.5*tbit-tedge/2} 0 {tfirst+13.5*tbit+tedge/2} 1
++ {tfirst+15.5*tbit-tedge/2} 1 {tfirst+15.5*tbit+tedge/2} 0
++ {tfirst+17.5*tbit-tedge/2} 0 {tfirst+17.5*tbit+tedge/2} 1
++ {tfirst+19.5*tbit-tedge/2} 1 {tfirst+19.5*tbit+tedge/2} 0
++ {tfirst+23.5*tbit-tedge/2} 0 {tfirst+23.5*tbit+tedge/2} 1
++ {tfirst+25.5*tbit-tedge/2} 1 {tfirst+25.5*tbit+tedge/2} 0
++ {tfirst+29.5*tbit-tedge/2} 0 {tfirst+29.5*tbit+tedge/2} 1
++ {tfirst+31.5*tbit-tedge/2} 1 {tfirst+31.5*tbit+tedge/2} 0)
+irepl 0 repl 1m
+xrepl repl 0 0 rsil w=1u l=33.55u
+bap apsrc 0 v = v(vdd) - {ilatch}*(1000*v(repl) + 22.8)*(1 - v(a))
+ban ansrc 0 v = v(vdd) - {ilatch}*(1000*v(repl) + 22.8)*v(a)
+bbp bpsrc 0 v = v(vdd) - {ilatch}*(1000*v(repl) + 22.8)*(1 - v(b))
+bbn bnsrc 0 v = v(vdd) - {ilatch}*(1000*v(repl) + 22.8)*v(b)
+xrap apsrc ap 0 rsil w=1u l=33.55u
+xran ansrc an 0 rsil w=1u l=33.55u
+xrbp bpsrc bp 0 rsil w=1u l=33.55u
+xrbn bnsrc bn 0 rsil w=1u l=33.55u
+
+.option method=gear reltol=1e-4
+.save v(vdd) v(outp) v(outn) v(sp) v(sn) v(ap) v(an)
+
+.control
+tran 0.5p 3.8n
+let od = v(outp) - v(outn)
+
+* input levels at the end of a held half period
+let t_from = tfirst + 19*tbit + 60p
+let t_to = t_from + 40p
+meas tran sel_low avg v(sp) from=$&t_from to=$&t_to
+let t_from = t_from + tbit
+let t_to = t_to + tbit
+meas tran sel_high avg v(sp) from=$&t_from to=$&t_to
+let t_from = tfirst + 19.5*tbit
+let t_to = t_from + 50p
+meas tran data_high avg v(ap) from=$&t_from to=$&t_to
+let t_from = t_from + 2*tbit
+let t_to = t_to + 2*tbit
+meas tran data_low avg v(ap) from=$&t_from to=$&t_to
+let select_swing_mv = 1000*(sel_high - sel_low)
+let select_drop_mv = 1000*(v(vdd)[0] - sel_high)
+let data_swing_mv = 1000*(data_high - data_low)
+
+* settled levels, end of the third equal bit
+compose high_bits values 6 7 19
+compose low_bits values 2 3 22
+let high = 0
+let low = 0
+let k = 0
+while k < 3
+  let t_from = tfirst + high_bits[k]*tbit + 60p
+  let t_to = t_from + 40p
+  meas tran level avg od from=$&t_from to=$&t_to
+  let high = high + level/3
+  let t_from = tfirst + low_bits[k]*tbit + 60p
+  let t_to = t_from + 40p
+  meas tran level avg od from=$&t_from to=$&t_to
+  let low = low + level/3
+  let k = k + 1
+end
+let swing_mv = 1000*(high - low)
+let l20 = low + 0.2*(high - low)
+let l80 = low + 0.8*(high - low)
+
+* 20-80% times of the select edges between pairs of equal bits
+compose rise_bits values 4 10 17 23 30
+compose fall_bits values 8 15 20 25 32
+let rise_ps = 0
+let fall_ps = 0
+let k = 0
+while k < 5
+  let start = tfirst + rise_bits[k]*tbit - 20p
+  meas tran edge trig od val=$&l20 rise=1 td=$&start targ od val=$&l80 rise=1 td=$&start
+  let rise_ps = max(rise_ps, edge*1e12)
+  let start = tfirst + fall_bits[k]*tbit - 20p
+  meas tran edge trig od val=$&l80 fall=1 td=$&start targ od val=$&l20 fall=1 td=$&start
+  let fall_ps = max(fall_ps, edge*1e12)
+  let k = k + 1
+end
+let edge_ps = max(rise_ps, fall_ps)
+print select_swing_mv select_drop_mv data_swing_mv
+print swing_mv rise_ps fall_ps edge_ps
+.endc
+.end

@@ -10,7 +10,7 @@ Magic writes one device for each finger. The DAC's 47 devices came out as 542, s
 
 ## Fix
 
-`make extract` now merges every set of parallel fingers (same drain, gate, source, bulk, model and length) into one device with the summed width, finger count and junction areas, and keeps every extracted capacitor (`python3 -m bayside.merge_fingers`, written to build/merged). signoff/bayside_mux.toml simulates that netlist through its `extracted` key, so signoff still matches it against the schematic. The drawn cells' own configurations keep Magic's netlist.
+`make extract` now merges every set of parallel fingers (same drain, gate, source, bulk, model and length) into one device with the summed width, finger count and junction areas, and keeps every extracted capacitor (`python3 -m bayside.merge_fingers`, written to build/merged). signoff/bayside_mux.toml and each drawn cell's own configuration simulate that netlist through their `extracted` key, so signoff still matches it against the schematic. `make extract` calls `signoff extract` with that key emptied (`-D merged=`), which gives Magic's netlist for the merge to read. The note on the selector layout shows the second reason for the merge: the kit's model counts each single finger's outer fringe capacitance as a whole device's, which slowed the selector's own edge at ss_hot from 58.5 ps to 76.9 ps.
 
 On the same revision at tt, `signoff sim signoff/bayside_mux.toml prbs --corner tt` gave these figures:
 
