@@ -23,7 +23,7 @@ def instances(cell):
     """Instance names of a cell in the top netlist."""
     found = []
     for line in TOP.read_text().split("\n"):
-        words = line.split()
+        words = line.split("$", 1)[0].split()
         if words and words[0].lower().startswith("x") and cell in [word for word in words if "=" not in word][1:]:
             found.append(words[0].lower())
     return found
