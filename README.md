@@ -116,4 +116,4 @@ Block benches in `benches/blocks` run one block at a time, each with a copy or a
 
 `.ci/run` installs the Python packages and any missing Debian tools, then runs `make check`. It expects `signoff`, ngspice and the PDK from the build machine's image.
 
-One prbs run of the whole macro takes about 80 s of one core at any corner (82 s at ss_hot). A `.ci/run` in a clean clone took 5 min 38 s on an 8-core machine and 39 minutes of processor time, so a 2-core machine needs about 20 minutes. The trim and dcd benches take most of it, because every held operating point is a short transient. That run gave exactly the figures of the results table.
+A `.ci/run` in a clean clone with an empty HOME, with sel2, drv and dac drawn and simulated as their merged extractions, took 14 min 41 s on an 8-core machine and 104 minutes of processor time, while other simulations shared the machine. That run gave eye 268.95 mV (worst, ss_bcs_cold), eye at tt 442.35 mV, rise 34.06 ps and fall 33.61 ps (ss_hot), power 48.62 mW at tt, 0 bit errors at every corner and from both divider phases, offset after trim 0.55 LSB, trim range 24.74 mV, residual 1.094 mV and dcd 1.133 ps, on the extracted selector, driver and DAC with the clock path and latches as schematics. The results table above is from the first cut and is not yet updated to these figures.
