@@ -105,6 +105,8 @@ let select_drop_mv = 1000*(v(vdd)[0] - sel_high)
 let data_swing_mv = 1000*(data_high - data_low)
 
 * settled levels, end of the third equal bit
+* A failed meas keeps the value of the last loop pass, so each result is unset first
+* and a missed measure ends the run with an undefined vector.
 compose high_bits values 6 7 19
 compose low_bits values 2 3 22
 let high = 0
@@ -113,10 +115,12 @@ let k = 0
 while k < 3
   let t_from = tfirst + high_bits[k]*tbit + 60p
   let t_to = t_from + 40p
+  unlet level
   meas tran level avg od from=$&t_from to=$&t_to
   let high = high + level/3
   let t_from = tfirst + low_bits[k]*tbit + 60p
   let t_to = t_from + 40p
+  unlet level
   meas tran level avg od from=$&t_from to=$&t_to
   let low = low + level/3
   let k = k + 1
@@ -133,9 +137,11 @@ let fall_ps = 0
 let k = 0
 while k < 5
   let start = tfirst + rise_bits[k]*tbit - 20p
+  unlet edge
   meas tran edge trig od val=$&l20 rise=1 td=$&start targ od val=$&l80 rise=1 td=$&start
   let rise_ps = max(rise_ps, edge*1e12)
   let start = tfirst + fall_bits[k]*tbit - 20p
+  unlet edge
   meas tran edge trig od val=$&l80 fall=1 td=$&start targ od val=$&l20 fall=1 td=$&start
   let fall_ps = max(fall_ps, edge*1e12)
   let k = k + 1

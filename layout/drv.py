@@ -286,17 +286,7 @@ def predriver():
         feed(bar, pair_x - 1.1, "Metal2", 0.0, name)
 
     # loads side by side, PDN's through Metal4 and Metal5 across the PDP band
-    middle = (span[0] + span[1]) / 2
-    width, length = PREDRIVER_LOAD
-    left_x, right_x = snap(middle - 0.75 - width), snap(middle + 0.75)
-    lower, upper = load(left_x, PREDRIVER_LOAD_Y, width, length, "Metal5", TOP)
-    for metal in ("Metal4", "Metal5"):
-        box(metal, lower[0], low[0] + 0.2, lower[2], lower[3])
-    canvas.label("LPN", "Metal3", upper[0], TOP - 0.6, upper[2], TOP)
-    lower, upper = load(right_x, PREDRIVER_LOAD_Y, width, length, "Metal3", TOP)
-    for metal in ("Metal2", "Metal3"):
-        box(metal, lower[0], high[1] - 0.2, lower[2], lower[3])
-    canvas.label("LPP", "Metal3", upper[0], TOP - 0.6, upper[2], TOP)
+    load_pair(span, 0.75, PREDRIVER_LOAD, PREDRIVER_LOAD_Y, low, high, "LPN", "LPP")
 
     # drain bands out to the feeds of the output pair's gates
     for metal in ("Metal4", "Metal5"):
@@ -306,6 +296,21 @@ def predriver():
     cuts("Via4", span[1] + 0.3, low[0], FEED_X["PDN"] + 0.3, low[1])
     cuts("Via2", span[1] + 0.3, high[0], FEED_X["PDP"] + 0.3, high[1])
     return low, high
+
+
+def load_pair(span, gap, size, y, low, high, left_name, right_name):
+    """Two loads side by side over a pair, the left one fed from the low band on Metal4 and 5, the right from the high band on Metal2 and 3."""
+    middle = (span[0] + span[1]) / 2
+    width, length = size
+    left_x, right_x = snap(middle - gap - width), snap(middle + gap)
+    lower, upper = load(left_x, y, width, length, "Metal5", TOP)
+    for metal in ("Metal4", "Metal5"):
+        box(metal, lower[0], low[0] + 0.2, lower[2], lower[3])
+    canvas.label(left_name, "Metal3", upper[0], TOP - 0.6, upper[2], TOP)
+    lower, upper = load(right_x, y, width, length, "Metal3", TOP)
+    for metal in ("Metal2", "Metal3"):
+        box(metal, lower[0], high[1] - 0.2, lower[2], lower[3])
+    canvas.label(right_name, "Metal3", upper[0], TOP - 0.6, upper[2], TOP)
 
 
 def bias_line(pads, name):
@@ -354,17 +359,7 @@ def output(predriver_bands):
     vline("Metal4", FEED_X["PDN"], y - 0.25, pdn_band[1], 0.6)
 
     # back terminations side by side, OUTN's through Metal4 and Metal5 across the OUTP band
-    middle = (span[0] + span[1]) / 2
-    width, length = OUTPUT_LOAD
-    left_x, right_x = snap(middle - 1.0 - width), snap(middle + 1.0)
-    lower, upper = load(left_x, OUTPUT_LOAD_Y, width, length, "Metal5", TOP)
-    for metal in ("Metal4", "Metal5"):
-        box(metal, lower[0], low[0] + 0.2, lower[2], lower[3])
-    canvas.label("LON", "Metal3", upper[0], TOP - 0.6, upper[2], TOP)
-    lower, upper = load(right_x, OUTPUT_LOAD_Y, width, length, "Metal3", TOP)
-    for metal in ("Metal2", "Metal3"):
-        box(metal, lower[0], high[1] - 0.2, lower[2], lower[3])
-    canvas.label("LOP", "Metal3", upper[0], TOP - 0.6, upper[2], TOP)
+    load_pair(span, 1.0, OUTPUT_LOAD, OUTPUT_LOAD_Y, low, high, "LON", "LOP")
 
     # drain bands out to the pads at the right edge, both on Metal5 there
     for metal in ("Metal4", "Metal5"):

@@ -14,26 +14,51 @@ bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bayside_mux.toml` on this revision, on the schematic netlists (no block is drawn yet), at the specification's corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 100 C, wcs passives), ss_cold (1.14 V, 0 C, wcs passives) and ff_cold (1.26 V, 0 C, bcs passives). Mismatch rows use 10 fixed-seed samples.
+Every figure below comes from the `signoff run signoff/bayside_mux.toml` of one `.ci/run` in a clean clone, at the specification's corners (tt at 1.2 V and 27 C, ss_hot at 1.14 V and 100 C with wcs passives, ss_cold at 1.14 V and 0 C with wcs passives, ff_cold at 1.26 V and 0 C with bcs passives) and at ss_bcs_cold (1.14 V, 0 C, ss devices with bcs passives). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples.
 
-| Row of the specification | Limit | Result | Worst at |
+| Row of the specification | Limit | Result | Worst at | Source |
+| --- | --- | --- | --- | --- |
+| Bit errors over PRBS7 at 10 Gb/s | 0 | 0 at every corner | | extracted sel2, drv and dac |
+| Bit errors from both div2 start-up phases | 0 | 0 at tt, ss_hot and ff_cold | | extracted sel2, drv and dac |
+| Differential eye height at 10 Gb/s | at least 250 mV | 268.95 mV (tt 442.35) | ss_bcs_cold | extracted sel2, drv and dac |
+| 20 to 80% rise time | at most 40 ps | 34.06 ps | ss_hot | extracted sel2, drv and dac |
+| 20 to 80% fall time | at most 40 ps | 33.61 ps | ss_hot | extracted sel2, drv and dac |
+| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 48.62 mW | tt | extracted sel2, drv and dac |
+| Offset after trim, at the trim condition | at most 1 LSB | 0.55 LSB | | extracted sel2, drv and dac |
+| Trim range from mid-scale | at least 20 mV each way | 24.74 mV | | extracted sel2, drv and dac |
+| Trim reach beyond the untrimmed offset | at least 0 mV | 25.38 mV | | extracted sel2, drv and dac |
+| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 1.094 mV over 40 runs | tt, 1.26 V, 100 C | extracted sel2, drv and dac |
+| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 1.133 ps over 10 samples | | extracted sel2, drv and dac |
+
+The drawn cells' own configurations each print SIGNOFF PASS in that run:
+
+| Cell | Area | Own row | Worst on the extraction |
 | --- | --- | --- | --- |
-| Bit errors over PRBS7 at 10 Gb/s | 0 | 0 at every corner, 133 bits each | |
-| Differential eye height at 10 Gb/s | at least 250 mV | 345 mV (tt 425, ss_hot 451, ss_cold 409) | ff_cold |
-| 20 to 80% rise time | at most 40 ps | 34.6 ps (tt 22.6) | ss_hot |
-| 20 to 80% fall time | at most 40 ps | 34.5 ps (tt 22.6) | ss_hot |
-| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 48.7 mW | tt |
-| Offset after trim, at the trim condition | at most 1 LSB | 0.52 LSB over 30 samples | ss_hot |
-| Trim range from mid-scale | at least 20 mV each way | 24.5 mV | ff_cold |
-| Trim reach beyond the untrimmed offset | at least 0 mV | 24.4 mV | ff_cold |
-| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 1.05 mV over 40 runs | tt, 1.26 V, 100 C |
-| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 0.84 ps over 10 samples | tt |
+| sel2 | 2833.8 um2 | 20 to 80% output edge into the predriver, at most 65 ps | 58.5 ps at ss_hot |
+| drv | 7905.6 um2 | 20 to 80% output edge at SW = 111 into 50 ohm and 200 fF, at most 40 ps | 20.7 ps at ss_hot |
+| dac | 5784.1 um2 | smallest code step, at least 0.5 LSB | 0.995 LSB |
+
+Supply current by block at tt, from `make currents` (schematic cells, 4 ns of the prbs stimulus):
+
+| Block | mA |
+| --- | --- |
+| bias | 0.30 |
+| ckbuf_in | 5.10 |
+| ckbuf_lat, both stages | 4.76 |
+| ckbuf_dck | 0.87 |
+| div2 | 7.52 |
+| latches L1 to L5 | 5.56 |
+| sel2 | 1.87 |
+| drv | 13.35 |
+| dac | 1.12 |
+| sum | 40.46 |
+| supply | 40.44 |
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss_hot](doc/eye_ss_hot.png)
 
 The two eye plots are drawn by `make eye-plots` (`python3 -m bayside.plot_eye`) from the prbs records of that `signoff run`, folded on the select edges at the measured sampling phase.
 
-`make mc` runs the trim and dcd benches over 100 samples. Every binding row holds there too, and the 2 mV stretch residual row misses in one run of 400 (2.04 mV). Its record is in the design notes, under the plan checks.
+`make mc` runs the trim and dcd benches over 100 samples. On the first cut every binding row held there, and the 2 mV stretch residual row missed in one run of 400 (2.04 mV). Its record is in the design notes, under the plan checks. It has not been run again with the drawn cells.
 
 The model rows (eye over a long record, eye at 12.5 Gb/s, agreement with the transistors) have no model to run yet. Every open item is listed in `signoff/pending`.
 
@@ -116,4 +141,4 @@ Block benches in `benches/blocks` run one block at a time, each with a copy or a
 
 `.ci/run` installs the Python packages and any missing Debian tools, then runs `make check`. It expects `signoff`, ngspice and the PDK from the build machine's image.
 
-A `.ci/run` in a clean clone with an empty HOME, with sel2, drv and dac drawn and simulated as their merged extractions, took 14 min 41 s on an 8-core machine and 104 minutes of processor time, while other simulations shared the machine. That run gave eye 268.95 mV (worst, ss_bcs_cold), eye at tt 442.35 mV, rise 34.06 ps and fall 33.61 ps (ss_hot), power 48.62 mW at tt, 0 bit errors at every corner and from both divider phases, offset after trim 0.55 LSB, trim range 24.74 mV, residual 1.094 mV and dcd 1.133 ps, on the extracted selector, driver and DAC with the clock path and latches as schematics. The results table above is from the first cut and is not yet updated to these figures.
+A `.ci/run` in a clean clone with an empty HOME, with sel2, drv and dac drawn and simulated as their merged extractions, took 14 min 41 s on an 8-core machine and 104 minutes of processor time, while other simulations shared the machine. That run gave eye 268.95 mV (worst, ss_bcs_cold), eye at tt 442.35 mV, rise 34.06 ps and fall 33.61 ps (ss_hot), power 48.62 mW at tt, 0 bit errors at every corner and from both divider phases, offset after trim 0.55 LSB, trim range 24.74 mV, residual 1.094 mV and dcd 1.133 ps, on the extracted selector, driver and DAC with the clock path and latches as schematics.
