@@ -73,7 +73,7 @@ timing:
 	$(PYTHON) -m bayside.timing
 
 div2-rate:
-	$(PYTHON) -m bayside.div2_rate
+	$(SIGNOFF) sim $(CROSSINGS) div2_rate --corner tt,ss_hot,ss_cold,ff_cold --at rate=2e9,5e9,10e9,12.5e9 -j 4 --out build/signoff/div2_rate
 
 powerup:
 	$(PYTHON) -m bayside.powerup

@@ -2,4 +2,4 @@
 * the second clock rise at tt, ss_hot, ss_cold and ff_cold, which the prbs measurement
 * counts as clock edge 0 and checks.
 .ic v(xdut.mp)={vdd-0.25} v(xdut.mn)={vdd-0.55}
-.ic v(xdut.xdiv.sp)={vdd-0.55} v(xdut.xdiv.sn)={vdd-0.25}
+.ic v(xdut.sp)={vdd-0.55} v(xdut.sn)={vdd-0.25}

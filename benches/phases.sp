@@ -58,7 +58,7 @@ cdckn dckn 0 50f
 * Phase 0 starts M high and the slave low, phase 1 the reverse, which moves every edge of M
 * and DCK by one clock period.
 .ic v(xdut.mp)={phase > 0.5 ? vdd-0.55 : vdd-0.25} v(xdut.mn)={phase > 0.5 ? vdd-0.25 : vdd-0.55}
-.ic v(xdut.xdiv.sp)={phase > 0.5 ? vdd-0.25 : vdd-0.55} v(xdut.xdiv.sn)={phase > 0.5 ? vdd-0.55 : vdd-0.25}
+.ic v(xdut.sp)={phase > 0.5 ? vdd-0.25 : vdd-0.55} v(xdut.sn)={phase > 0.5 ? vdd-0.55 : vdd-0.25}
 
 .option method=gear reltol=1e-4
 .tran 0.5p 16.6n

@@ -3,7 +3,7 @@
 .include prbs_sources.inc
 
 * launch delay of the data, so that each bit centres on the fall of CKL after an odd clock edge
-.param tlaunch=220p
+.param tlaunch=245p
 
 * supply, reference and codes
 vvdd vdd 0 {vdd}

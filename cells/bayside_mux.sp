@@ -5,23 +5,21 @@
 xbias VDD VSS IREF SW0 SW1 SW2 VBN VBNS bias
 
 * clock input buffer and divider
-* The 250 mV input must switch ckbuf_in's 120 um pair fully. Its 0.5 V swing lowers the
-* clock's low level towards the threshold of div2's clock pairs, which run in triode with
-* their sources near 0.1 V; a smaller swing left the divider with no held state.
-xckin VDD VSS CKP CKN CIP CIN VBN TCKIN LCKINP LCKINN ckbuf itail=5m shift=0.12 swing=0.5 rcoil=12.5 wpair=120u ngpair=24
-xdiv VDD VSS CIP CIN MP MN VBN TDIV LMP LMN LSP LSN div2
+* ckbuf_in's output sits 0.1 to 0.65 V below VDD, so that div2's off clock device is cut off
+* when the clock stops low at ff_cold and the on device carries the tail at ss_hot.
+xckin VDD VSS CKP CKN CIP CIN VBN TCKIN LCKINP LCKINN ckbuf itail=5m shift=0.1 swing=0.5245 rcoil=7.4 wpair=80u ngpair=16
+xdiv VDD VSS CIP CIN MP MN SP SN VBN TDIVM TDIVS LMP LMN LSP LSN div2
 
-* latch clock buffers
-xcklat1 VDD VSS MP MN CL1P CL1N VBN TCKL1 LCKL1P LCKL1N ckbuf itail=1m shift=0.05 swing=0.3 rcoil=13.5 wpair=12u ngpair=4
-xcklat2 VDD VSS CL1P CL1N CKLP CKLN VBN TCKL2 LCKL2P LCKL2N ckbuf itail=4m shift=0.25 swing=0.3 rcoil=20.3 wpair=50u ngpair=10
+* latch clock buffer
+* CKL is taken from the slave, which moves half a clock period after M. With the buffer's
+* and the latches' delays, each retimed edge then lands 27 to 66 ps into the half period in
+* which its stream is deselected, at every corner.
+xcklat VDD VSS SP SN CKLP CKLN VBN TCKL LCKLP LCKLN ckbuf itail=3m shift=0.25 swing=0.33 rcoil=12.0 wpair=60u ngpair=12
 
 * divided clock out
 xckdck VDD VSS CKLP CKLN DCKP DCKN VBN TDCK LDCKP LDCKN ckbuf itail=1m shift=0.05 swing=0.3 rcoil=10.9 wpair=16u ngpair=4
 
 * D0 path: flip-flop
-* The latches sample on CKL's fall, half a select period after M's rise, because clock
-* buffering and clock-to-Q then land each retimed edge early in the half where that
-* stream is not selected.
 xl1 VDD VSS D0P D0N CKLP CKLN Q1P Q1N LQ1P LQ1N VBN latch
 xl2 VDD VSS Q1P Q1N CKLN CKLP Q2P Q2N LQ2P LQ2N VBN latch
 
@@ -54,16 +52,14 @@ xcwlson LSON VSS cparasitic c=12.9f  $ 150 um of 2 um TopMetal1
 * peaking coils, off core
 * The selector, predriver and output coils were set by sweeps of the whole macro for the
 * ss_hot output edge. They sit above m = 0.35, which leaves 10% overshoot at ff_cold.
-xlckinp TCKIN LCKINP VSS coil l=2.1n
-xlckinn TCKIN LCKINN VSS coil l=2.1n
-xlmp TDIV LMP VSS coil l=2.2n
-xlmn TDIV LMN VSS coil l=2.2n
-xlsp TDIV LSP VSS coil l=3.2n
-xlsn TDIV LSN VSS coil l=3.2n
-xlckl1p TCKL1 LCKL1P VSS coil l=2.3n
-xlckl1n TCKL1 LCKL1N VSS coil l=2.3n
-xlckl2p TCKL2 LCKL2P VSS coil l=4.0n
-xlckl2n TCKL2 LCKL2N VSS coil l=4.0n
+xlckinp TCKIN LCKINP VSS coil l=1.2n
+xlckinn TCKIN LCKINN VSS coil l=1.2n
+xlmp TDIVM LMP VSS coil l=1.5n
+xlmn TDIVM LMN VSS coil l=1.5n
+xlsp TDIVS LSP VSS coil l=1.2n
+xlsn TDIVS LSN VSS coil l=1.2n
+xlcklp TCKL LCKLP VSS coil l=2.0n
+xlckln TCKL LCKLN VSS coil l=2.0n
 xldckp TDCK LDCKP VSS coil l=1.8n
 xldckn TDCK LDCKN VSS coil l=1.8n
 xlq1p VDD LQ1P VSS coil l=5.2n

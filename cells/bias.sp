@@ -36,6 +36,12 @@ xip2 SWB2 SW2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ twice the nmos for mobil
 * output diode
 xdout VBNS VBNS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2  $ 25 uA/um at mid-scale
 
+* VBNS decoupling
+* The output stage's tail drain kicks its 360 um gate through CGD at every data edge, and the
+* small output diode let VBNS move by 0.6% from one nanosecond to another with the pattern
+* at ss_hot. The capacitor holds it.
+xcdvbns VBNS VSS cap_cmim w=40u l=40u  $ 2.4 pF
+
 * wire loads
 xcwpg PG VSS cparasitic c=5f  $ short local
 xcwcd CD VSS cparasitic c=3f  $ local

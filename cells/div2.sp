@@ -1,47 +1,50 @@
 * CML divide-by-two
-.subckt div2 VDD VSS CKP CKN MP MN VBN TOP LMP LMN LSP LSN
-+ imaster=6m islave=3m swing=0.35 ratio=0.75 shift=0.25 shiftratio=0.9
-+ rmcoil=13.0 rscoil=17.5 ltop=0.13u
-+ wmdata=75u wmcross=50u wmclock=100u wsdata=60u wscross=60u wsclock=60u
+.subckt div2 VDD VSS CKP CKN MP MN SP SN VBN TOPM TOPS LMP LMN LSP LSN
++ imaster=6m islave=5m rmload=65 rsload=76 mshift=0.25 sshift=0.1
 
 * load and shift values
-* The loads are sized for about 0.75 of the mirror's current, which is what reaches the
-* switched-on pair at tt because the tails sit at low VDS. The shift resistor sees about
-* 0.9 of both mirrors.
-.param wload=2u
-.param lmload={(swing/(ratio*imaster) - rmcoil - 9e-6/wload)*(wload + 0.01u)/7}
-.param lsload={(swing/(ratio*islave) - rscoil - 9e-6/wload)*(wload + 0.01u)/7}
-.param wlevel=12u
-.param llevel={(shift/(shiftratio*(imaster + islave)) - 70e-6/wlevel)*(wlevel + 0.006u)/260}
+.param wmload={imaster/1m*2u}
+.param lmload={(rmload - 70e-6/wmload)*(wmload + 0.006u)/260}
+.param wsload={islave/1m*2u}
+.param lsload={(rsload - 70e-6/wsload)*(wsload + 0.006u)/260}
+.param wmlevel={imaster/1m*2u}
+.param lmlevel={(mshift/(0.9*imaster) - 70e-6/wmlevel)*(wmlevel + 0.006u)/260}
+.param wslevel={islave/1m*2u}
+.param lslevel={(sshift/(0.9*islave) - 70e-6/wslevel)*(wslevel + 0.006u)/260}
 
-* level shift
-xrtop VDD TOP VSS rppd w={wlevel} l={llevel}  $ 0.25 V over both tails
+* level shifts
+* M drives sel2's select pair, which needs its high level 0.25 V down. The slave's own
+* shift is smaller, so that the master's data pair keeps room for its clock pair and tail.
+xrtopm VDD TOPM VSS rppd w={wmlevel} l={lmlevel}  $ 0.25 V at 0.9 of the master's tail
+xrtops VDD TOPS VSS rppd w={wslevel} l={lslevel}  $ 0.1 V at 0.9 of the slave's tail
 
 * master loads
-xrmp LMP MP VSS rsil w={wload} l={lmload}  $ 78 ohm less 13.0 ohm of its 2.2 nH coil
-xrmn LMN MN VSS rsil w={wload} l={lmload}  $ 78 ohm less 13.0 ohm of its 2.2 nH coil
+* The loads are rppd, so that the held swing at ff_cold and the node time constant at ss_hot
+* stay within 10% of typical.
+xrmp LMP MP VSS rppd w={wmload} l={lmload}  $ 65 ohm, plus 9.2 ohm of its 1.5 nH coil
+xrmn LMN MN VSS rppd w={wmload} l={lmload}  $ 65 ohm, plus 9.2 ohm of its 1.5 nH coil
 
 * master, tracks while CK is high
-xmdp MN SN DM VSS sg13_lv_nmos w={wmdata} l={ltop} ng={wmdata/5u}  $ 60 uA/um when steered
-xmdn MP SP DM VSS sg13_lv_nmos w={wmdata} l={ltop} ng={wmdata/5u}  $ 60 uA/um when steered
-xmxp MN MP XM VSS sg13_lv_nmos w={wmcross} l={ltop} ng={wmcross/5u}  $ smaller than data pair, less load on M
-xmxn MP MN XM VSS sg13_lv_nmos w={wmcross} l={ltop} ng={wmcross/5u}  $ smaller than data pair, less load on M
-xmcp DM CKP TM VSS sg13_lv_nmos w={wmclock} l=0.13u ng={wmclock/5u}  $ triode when on, 0.05 to 0.1 V
-xmcn XM CKN TM VSS sg13_lv_nmos w={wmclock} l=0.13u ng={wmclock/5u}  $ triode when on, 0.05 to 0.1 V
-xmt TM VBN VSS VSS sg13_lv_nmos w={16u*imaster/100u} l=0.5u ng={8*imaster/100u}  $ 60 units, 6 mA for the ss_hot toggle
+xmdp MN SN DM VSS sg13_lv_nmos w=50u l=0.13u ng=10  $ 120 uA/um when steered, light load on S
+xmdn MP SP DM VSS sg13_lv_nmos w=50u l=0.13u ng=10  $ 120 uA/um when steered, light load on S
+xmxp MN MP XM VSS sg13_lv_nmos w=80u l=0.13u ng=16  $ wider than the data pair, so the held state is fully switched at ff_cold
+xmxn MP MN XM VSS sg13_lv_nmos w=80u l=0.13u ng=16  $ wider than the data pair, so the held state is fully switched at ff_cold
+xmcp DM CKP TM VSS sg13_lv_nmos w=60u l=0.13u ng=12  $ triode when on; narrow enough for ckin at 12.5 GHz
+xmcn XM CKN TM VSS sg13_lv_nmos w=60u l=0.13u ng=12  $ triode when on; narrow enough for ckin at 12.5 GHz
+xmt TM VBN VSS VSS sg13_lv_nmos w={16u*imaster/100u} l=0.5u ng={8*imaster/100u}  $ 60 units, 6 mA
 
 * slave loads
-xrsp LSP SP VSS rsil w={wload} l={lsload}  $ 156 ohm less 17.5 ohm of its 3.2 nH coil
-xrsn LSN SN VSS rsil w={wload} l={lsload}  $ 156 ohm less 17.5 ohm of its 3.2 nH coil
+xrsp LSP SP VSS rppd w={wsload} l={lsload}  $ 76 ohm, plus 7.4 ohm of its 1.2 nH coil
+xrsn LSN SN VSS rppd w={wsload} l={lsload}  $ 76 ohm, plus 7.4 ohm of its 1.2 nH coil
 
 * slave, tracks while CK is low
-xsdp SN MP DS VSS sg13_lv_nmos w={wsdata} l={ltop} ng={wsdata/5u}  $ 37 uA/um when steered
-xsdn SP MN DS VSS sg13_lv_nmos w={wsdata} l={ltop} ng={wsdata/5u}  $ 37 uA/um when steered
-xsxp SN SP XS VSS sg13_lv_nmos w={wscross} l={ltop} ng={wscross/5u}  $ same as slave data pair
-xsxn SP SN XS VSS sg13_lv_nmos w={wscross} l={ltop} ng={wscross/5u}  $ same as slave data pair
-xscp DS CKN TS VSS sg13_lv_nmos w={wsclock} l=0.13u ng={wsclock/5u}  $ triode when on
-xscn XS CKP TS VSS sg13_lv_nmos w={wsclock} l=0.13u ng={wsclock/5u}  $ triode when on
-xst TS VBN VSS VSS sg13_lv_nmos w={16u*islave/100u} l=0.5u ng={8*islave/100u}  $ 30 units, 3 mA
+xsdp SN MP DS VSS sg13_lv_nmos w=50u l=0.13u ng=10  $ 100 uA/um when steered, light load on M
+xsdn SP MN DS VSS sg13_lv_nmos w=50u l=0.13u ng=10  $ 100 uA/um when steered, light load on M
+xsxp SN SP XS VSS sg13_lv_nmos w=80u l=0.13u ng=16  $ as the master's cross pair
+xsxn SP SN XS VSS sg13_lv_nmos w=80u l=0.13u ng=16  $ as the master's cross pair
+xscp DS CKN TS VSS sg13_lv_nmos w=60u l=0.13u ng=12  $ as the master's clock pair
+xscn XS CKP TS VSS sg13_lv_nmos w=60u l=0.13u ng=12  $ as the master's clock pair
+xst TS VBN VSS VSS sg13_lv_nmos w={16u*islave/100u} l=0.5u ng={8*islave/100u}  $ 50 units, 5 mA, as fast as the master
 
 * wire loads
 xcwmp MP VSS cparasitic c=15f  $ M leaves the block

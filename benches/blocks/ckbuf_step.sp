@@ -16,28 +16,25 @@ rckp CKSP CKP 50
 rckn CKSN CKN 50
 
 * ckbuf_in into the divider clock pairs
-xin VDD 0 CKP CKN CIP CIN VBN TIN LINP LINN ckbuf itail=5m shift=0.12 swing=0.5 rcoil=12.5 wpair=120u ngpair=24
-xlinp TIN LINP 0 coil l=2.1n
-xlinn TIN LINN 0 coil l=2.1n
-xdiv VDD 0 CIP CIN MP MN VBN TDIV LMP LMN LSP LSN div2
-xlmp TDIV LMP 0 coil l=2.2n
-xlmn TDIV LMN 0 coil l=2.2n
-xlsp TDIV LSP 0 coil l=3.2n
-xlsn TDIV LSN 0 coil l=3.2n
+xin VDD 0 CKP CKN CIP CIN VBN TIN LINP LINN ckbuf itail=5m shift=0.1 swing=0.5245 rcoil=7.4 wpair=80u ngpair=16
+xlinp TIN LINP 0 coil l=1.2n
+xlinn TIN LINN 0 coil l=1.2n
+xdiv VDD 0 CIP CIN MP MN SP SN VBN TDIVM TDIVS LMP LMN LSP LSN div2
+xlmp TDIVM LMP 0 coil l=1.5n
+xlmn TDIVM LMN 0 coil l=1.5n
+xlsp TDIVS LSP 0 coil l=1.2n
+xlsn TDIVS LSN 0 coil l=1.2n
 
-* M-level step from 50 ohm in place of the divider output
-vmp SMP 0 pwl(0 {vdd-0.55} 100p {vdd-0.55} 120p {vdd-0.25})
-vmn SMN 0 pwl(0 {vdd-0.25} 100p {vdd-0.25} 120p {vdd-0.55})
-rmp SMP XMP 50
-rmn SMN XMN 50
+* slave-level step from 50 ohm in place of the divider's slave output
+vsp SSP 0 pwl(0 {vdd-0.45} 100p {vdd-0.45} 120p {vdd-0.1})
+vsn SSN 0 pwl(0 {vdd-0.1} 100p {vdd-0.1} 120p {vdd-0.45})
+rsp SSP XSP 50
+rsn SSN XSN 50
 
-* latch clock buffers
-xl1 VDD 0 XMP XMN C1P C1N VBN TL1 LL1P LL1N ckbuf itail=1m shift=0.05 swing=0.3 rcoil=13.5 wpair=12u ngpair=4
-xll1p TL1 LL1P 0 coil l=2.3n
-xll1n TL1 LL1N 0 coil l=2.3n
-xl2 VDD 0 C1P C1N CKLP CKLN VBN TL2 LL2P LL2N ckbuf itail=4m shift=0.25 swing=0.3 rcoil=20.3 wpair=50u ngpair=10
-xll2p TL2 LL2P 0 coil l=4.0n
-xll2n TL2 LL2N 0 coil l=4.0n
+* latch clock buffer
+xl2 VDD 0 XSP XSN CKLP CKLN VBN TL2 LL2P LL2N ckbuf itail=3m shift=0.25 swing=0.33 rcoil=12.0 wpair=60u ngpair=12
+xll2p TL2 LL2P 0 coil l=2.0n
+xll2n TL2 LL2N 0 coil l=2.0n
 
 * five latches on CKL, data held
 vdhi DHI 0 {vdd}
@@ -66,9 +63,9 @@ cdckp DCKP 0 50f
 cdckn DCKN 0 50f
 
 * divider held, M high
-.ic v(MP)={vdd-0.25} v(MN)={vdd-0.55} v(xdiv.SP)={vdd-0.25} v(xdiv.SN)={vdd-0.55}
+.ic v(MP)={vdd-0.25} v(MN)={vdd-0.55} v(SP)={vdd-0.1} v(SN)={vdd-0.45}
 
-.save v(CIP) v(CIN) v(C1P) v(C1N) v(CKLP) v(CKLN) v(DCKP) v(DCKN)
+.save v(CIP) v(CIN) v(CKLP) v(CKLN) v(DCKP) v(DCKN)
 
 .control
 tran 0.5p 900p
@@ -84,17 +81,6 @@ let ci_rise_ps = (ci_t80 - ci_t20)*1e12
 let ci_delay_ps = (ci_t20 - 110p)*1e12
 let ci_step_mv = (ci_after - ci_before)*1e3
 print ci_step_mv ci_rise_ps ci_delay_ps
-let c1_diff = v(c1p) - v(c1n)
-meas tran c1_before avg c1_diff from=40p to=95p
-meas tran c1_after avg c1_diff from=750p to=900p
-let c1_low = c1_before + 0.2*(c1_after - c1_before)
-let c1_high = c1_before + 0.8*(c1_after - c1_before)
-meas tran c1_t20 when c1_diff=$&c1_low cross=1
-meas tran c1_t80 when c1_diff=$&c1_high cross=1
-let c1_rise_ps = (c1_t80 - c1_t20)*1e12
-let c1_delay_ps = (c1_t20 - 110p)*1e12
-let c1_step_mv = (c1_after - c1_before)*1e3
-print c1_step_mv c1_rise_ps c1_delay_ps
 let ckl_diff = v(cklp) - v(ckln)
 meas tran ckl_before avg ckl_diff from=40p to=95p
 meas tran ckl_after avg ckl_diff from=750p to=900p

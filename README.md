@@ -115,7 +115,7 @@ The held operating points are read at the end of a 1.2 ns transient with every i
 | `make coil` | Q of every coil of the top level at 5 GHz |
 | `make headroom` | VDS - VDS,sat of every tail and the VGD margin of every clock pair at ss_cold, ss_hot, ss with bcs passives at 0 C, and ff_cold, clock held in each phase |
 | `make timing` | where each retimed D0' and D1' edge lands in the selector's half period, and the setup and hold of the first latches |
-| `make div2-rate` | whether div2 divides with its real loads at 10 GHz at every corner and at 12 GHz |
+| `make div2-rate` | whether div2 divides with its real loads at 2, 5, 10 and 12.5 GHz at tt, ss_hot, ss_cold and ff_cold |
 | `make powerup` | a supply ramp: when VBN and VBNS settle to 0.5%, and whether div2 then toggles |
 | `make eye-plots` | the README's eye plots, from the last signoff run's prbs records |
 | `make layout` | draws every cell of `layout/` into `build/gds` and measures LU.b and the wide-metal spacings (`layout/rules.py`) |

@@ -10,4 +10,8 @@ The latch clock pairs run at low density to keep their VGD margin at ss_bcs_cold
 
 ## Fix
 
-ckbuf_lat's second stage runs at 4 mA with a 50 um pair. CKL is now 161 to 229 mV single-ended over the corners (`make div2-rate`). The latches still switch, but the swing is below plan and this stays open for the latch sizing work.
+ckbuf_lat's second stage runs at 4 mA with a 50 um pair. CKL is now 161 to 229 mV single-ended over the corners (`make div2-rate`). The latches still switch, but the swing stayed below plan.
+
+## Second fix
+
+The latch clock pairs were halved to 48 um (22.5 uA/um), which halves CKL's load, and CKL comes from one 3 mA buffer with rppd loads and a 2 nH coil. `signoff sim benches/crossings.toml ckbuf_step --corner tt,ss_hot,ff_cold` printed a CKL step of 637, 647 and 628 mV differential, which is 314 to 323 mV single-ended. The narrower clock pairs cost the latch tails their headroom at ss_hot (see `make headroom`).
