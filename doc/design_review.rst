@@ -33,9 +33,11 @@ marked as such.
      - serious
      - M drives only the slave, its own cross pair, the selector's 80 um
        select pair and a 1 mA first latch-clock stage. div2 needed 6 + 3 mA,
-       not 2 x 3 mA, to toggle at ss_hot.
-     - ``make div2-rate`` in the whole macro: divides 10 GHz at every corner.
-       It does not divide 12 GHz at ss_hot, which stays open.
+       not 2 x 3 mA, to toggle at ss_hot. The latch clock buffer now takes
+       the slave's outputs, and div2 runs at 6 + 5 mA.
+     - ``make div2-rate`` in the whole macro: divides 2, 5, 10 and 12.5 GHz
+       at tt, ss_hot, ss_cold and ff_cold (M swings 181 mV differential at
+       12.5 GHz and ss_hot, the least).
    * - R3
      - rsil shifts grew 34% from ss_cold to ss_hot while VDS,sat rose 1.5
        times, so the divider's tail node fell below its need, and at ss with
@@ -45,12 +47,15 @@ marked as such.
        ss with bcs passives at 0 C, body effect counted.
      - ``make headroom``, which also runs ff_cold (case S3). The div2 tails
        and clock pairs, the selector's tail and select pair, and the latch
-       tails (by 3 to 8 mV) still miss at the slow corners, which stays open.
+       tails and clock pairs still miss at the slow corners, which stays
+       open with the values in the open items.
    * - R4
      - The bias lines settle in 27 to 55 ns, after a 17 ns record ends.
      - serious
      - Transient benches start from the operating point at full supply. The
        prbs measurement fails the run if VBN or VBNS moves by more than 0.5%.
+       VBNS is decoupled by 2.4 pF, because the output stage's tail moved it
+       with the pattern.
      - ``prbs`` at every corner (bias lines move by 0.11% at most);
        ``make powerup``.
    * - R5
@@ -89,9 +94,9 @@ marked as such.
      - serious
      - A divided-clock output (DCKP, DCKN) is buffered from the latch clock.
        The data source times its data from that pin.
-     - ``prbs`` runs with DCKP and DCKN loaded. Serialization from the
-       second divider phase, with the data timed from DCKP and DCKN, is not
-       run yet and stays open.
+     - ``prbs`` runs with DCKP and DCKN loaded. The ``serial_phases`` row
+       serializes from both divider phases with the data timed from DCKP and
+       DCKN at tt, ss_hot and ff_cold.
    * - S2
      - A single data polarity in the duty-cycle bench lets clock and data-path
        errors cancel.
@@ -104,9 +109,8 @@ marked as such.
        collapses the stacks at ff_cold.
      - serious
      - The divider keeps a tail mirrored from VBN. ff_cold is added to the
-       headroom run. The divider still misses the stack rules there and is
-       not static with the clock held low at tt and ff_cold (open).
-     - ``make headroom`` at ff_cold.
+       headroom run. The divider's clock pairs still run in triode there.
+     - ``make headroom`` at ff_cold, and the ``div2_hold`` row at ff_cold.
    * - D0
      - ss devices with bcs passives at 1.14 V and 0 C gave a 236.6 mV eye,
        because rsil at 0.79 times typical shrinks every swing while the
@@ -120,8 +124,13 @@ marked as such.
      - A divider clock coupled through a capacitor decays when it stops, and
        the divider then free-runs and has no held state.
      - serious
-     - The divider's clock stays DC-coupled from ckbuf_in.
-     - The div2 hold row, where it is built (see the open items otherwise).
+     - The divider's clock stays DC-coupled from ckbuf_in, whose low level
+       cuts the off clock device of the holding latch off.
+     - The ``div2_hold`` row in every ``signoff run``: M over 100 ns with the
+       clock stopped high and low and held high and low, at tt, ss_hot,
+       ss_cold and ff_cold (177.2 mV at least, at ss_hot with the clock held
+       low, in ``signoff sim`` of that row). The same deck read -145 mV at tt
+       on the previous divider, which free-ran.
    * - D2
      - Nets that leave a drawn cell are in no extracted netlist.
      - serious

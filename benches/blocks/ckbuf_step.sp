@@ -1,7 +1,4 @@
 * ckbuf step bench
-.include ../../cells/ckbuf.sp
-.include ../../cells/div2.sp
-.include ../../cells/latch.sp
 .option method=gear reltol=1e-4
 
 * supply and bias

@@ -1,6 +1,4 @@
 * Trim DAC steps at the driver output
-.include ../../cells/drv.sp
-.include ../../cells/dac.sp
 
 * supply and bias lines
 vdd VDD 0 {vdd}
@@ -37,13 +35,12 @@ op
 let vddv = v(vdd)
 set vddv = "$&vddv"
 
-* headroom at TRIM 0, data one
-let out_tail_mv = 1000*(v(xdrv.to) - @n.xdrv.xot.nsg13_lv_nmos[vdss])
-let pre_tail_mv = 1000*(v(xdrv.tp) - @n.xdrv.xpt.nsg13_lv_nmos[vdss])
-let dac_unit_mv = 1000*(v(xdac.s4) - v(xdac.m4) - @n.xdac.xu4a.nsg13_lv_nmos[vdss])
-let out_tail_ma = 1000*@n.xdrv.xot.nsg13_lv_nmos[ids]
-let unit_ua = 1e6*@n.xdac.xu0a.nsg13_lv_nmos[ids]
-print out_tail_mv pre_tail_mv dac_unit_mv out_tail_ma unit_ua
+* tail nodes at TRIM 0, data one
+* The extraction renames every device, so only nets are read here.
+let out_tail_mv = 1000*v(xdrv.to)
+let pre_tail_mv = 1000*v(xdrv.tp)
+let dac_unit_vds_mv = 1000*(v(xdac.s4) - v(xdac.m4))
+print out_tail_mv pre_tail_mv dac_unit_vds_mv
 
 * offsets, data one and zero, every code
 alter vt0 dc = 0

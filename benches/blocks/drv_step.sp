@@ -1,6 +1,4 @@
 * Output driver at 10 Gb/s
-.include ../../cells/drv.sp
-.include ../../cells/dac.sp
 
 * supply and bias lines
 vdd VDD 0 {vdd}

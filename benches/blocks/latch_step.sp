@@ -1,6 +1,4 @@
 * latch step bench
-.include ../../cells/latch.sp
-.include ../../cells/sel2.sp
 
 .param tbit=200p tedge=20p tfirst=500p dsetup=100p
 .param dswing=0.25 hold=0 phase_held=1

@@ -1,6 +1,4 @@
 * sel2 step bench
-.include ../../cells/sel2.sp
-.include ../../cells/drv.sp
 
 .param tbit=200p tedge=20p tfirst=500p
 .param hold=0 phase_held=1
@@ -75,7 +73,7 @@ clinep PADP 0 200f
 clinen PADN 0 200f
 
 .option method=gear reltol=1e-4
-.save v(VDD) v(SP) v(SN) v(OUTP) v(OUTN)
+.save v(VDD) v(SP) v(SN) v(OUTP) v(OUTN) v(xsel.tail) v(xsel.sa) v(xsel.sb)
 
 .control
 * hold each select phase with both inputs at one
@@ -84,15 +82,12 @@ foreach ph 1 0
   alterparam phase_held=$ph
   reset
   op
-  echo "select held at phase $ph: VDS - vdss and VGD margin"
-  let sel_tail = @n.xsel.xtail.nsg13_lv_nmos[vds] - @n.xsel.xtail.nsg13_lv_nmos[vdss]
-  let sel_sa_vds = @n.xsel.xsa.nsg13_lv_nmos[vds] - @n.xsel.xsa.nsg13_lv_nmos[vdss]
-  let sel_sb_vds = @n.xsel.xsb.nsg13_lv_nmos[vds] - @n.xsel.xsb.nsg13_lv_nmos[vdss]
-  let sel_sa_vgd = @n.xsel.xsa.nsg13_lv_nmos[vth] - @n.xsel.xsa.nsg13_lv_nmos[vgs] + @n.xsel.xsa.nsg13_lv_nmos[vds]
-  let sel_sb_vgd = @n.xsel.xsb.nsg13_lv_nmos[vth] - @n.xsel.xsb.nsg13_lv_nmos[vgs] + @n.xsel.xsb.nsg13_lv_nmos[vds]
-  let tail_ma = 1000*@n.xsel.xtail.nsg13_lv_nmos[ids]
+  echo "select held at phase $ph: tail node and select pair VDS"
+  let sel_tail = v(xsel.tail)
+  let sel_sa_vds = v(xsel.sa) - v(xsel.tail)
+  let sel_sb_vds = v(xsel.sb) - v(xsel.tail)
   let out_diff = v(OUTP) - v(OUTN)
-  print sel_tail sel_sa_vds sel_sb_vds sel_sa_vgd sel_sb_vgd tail_ma out_diff
+  print sel_tail sel_sa_vds sel_sb_vds out_diff
 end
 
 * step with both inputs toggling
