@@ -44,8 +44,9 @@ The slower latch of attempts 1 and 2 moved every retimed edge 14 to 30 ps later 
 | reference | 60 um clock pairs, 0.25 V master shift, latch of attempt 3 | -111 mV | 67 mV (ss_bcs_cold) | sel2 select pair VGD 9 mV | as latch attempt 3 |
 | 1 | 40 um clock pairs | -126 mV | 93 mV (ff_cold), 98 mV (ss_bcs_cold) | sel2 select pair VGD -4 mV, latch tail -28 mV at ss_hot | not run, the margins fell |
 | 2 | master shift 0.1 V | -105 mV | 103 mV (ss_bcs_cold) | sel2 select pair VGD -107 mV | not run, sel2 loses 116 mV |
+| 3 | both tails at L = 0.25 um, 22 um a unit so that div2 draws 9.4 mA at tt (9.0 mA before) | -108 mV | 61 mV (ff_cold) | sel2 tail 2 mV, latch tail -12 mV at ss_hot | not run, the margins did not improve |
 
-Both attempts were made on the latch of attempt 3, whose headroom run is the reference row. Attempt 2 shows that a higher M lifts the clock pairs' VDS, because the starved tails then carry more current, but gives the tail only 6 mV.
+Attempts 1 and 2 were made on the latch of attempt 3, whose headroom run is the reference row, and attempt 3 on the present latch. Attempt 2 shows that a higher M lifts the clock pairs' VDS, because the starved tails then carry more current, but gives the tail only 6 mV. In attempt 3 the short tails needed 2.75 times the width of the long ones for the same current from VBN, and their VDS,sat stayed near 200 mV, so a shorter tail is no lever.
 
 ## Result
 
