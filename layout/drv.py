@@ -14,8 +14,12 @@ import draw  # noqa: E402
 # bands, the tail bus and its straps are sized for the whole 10.7 mA, and the VSS bus for 15.7 mA
 # with the predriver's.
 # Section 2.7 gives rsil no density figure and refers to its contacts. Each end of a back
-# termination is one bar contact over 23 contact pitches (6.9 mA). The predriver's 3 um loads
-# span 8 pitches (2.4 mA) and carry up to 5 mA; their width is the schematic's.
+# termination is one bar contact over 23 contact pitches (6.9 mA). The predriver tail does not
+# follow SW and reaches 5.23 mA at ff_wcs_hot (1.26 V, 100 C), all of it in one load when the
+# pair is fully switched. Each predriver load is therefore two 6.4 um rsil in series, whose
+# bar contacts span 18 pitches (5.4 mA). The halves stand side by side and are joined at the
+# top, so the cell grows by 3 um in height, not by the 42 um of one 6.4 um rsil. The joint
+# (Metal1 to Metal4) and the coil end's Metal5 line each carry more than 9 mA.
 
 CUT, CUT_SPACE, ARRAY_SPACE = 0.19, 0.22, 0.29
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -234,16 +238,17 @@ def straps(bars, x1, x2, count, first, reach, buses):
 
 
 def load(x, y, width, length, bottom_metal, top_edge):
-    """rsil with its lower end stacked up to bottom_metal and its upper end taken to the top edge."""
+    """rsil with its lower end stacked up to bottom_metal and, given a top edge, its upper end taken there."""
     canvas.pcell("rsil", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, x, y)
     lower = (x + 0.02, y - 1.3, x + width - 0.02, y - 0.07)
     upper = (x + 0.02, y + length + 0.07, x + width - 0.02, y + length + 1.3)
     box("Metal1", *lower)
     box("Metal1", *upper)
     stack(*lower, "Metal1", bottom_metal)
-    stack(*upper, "Metal1", "Metal3")
-    for metal in ("Metal2", "Metal3"):
-        box(metal, upper[0], upper[1], upper[2], top_edge)
+    if top_edge is not None:
+        stack(*upper, "Metal1", "Metal3")
+        for metal in ("Metal2", "Metal3"):
+            box(metal, upper[0], upper[1], upper[2], top_edge)
     return lower, upper
 
 
@@ -254,8 +259,9 @@ OUTPUT_TAIL_X = OUTPUT_X + 2.0
 PREDRIVER_BANDS = ((51.5, 53.9), (54.4, 56.4))
 OUTPUT_BANDS = ((30.0, 33.7), (34.2, 37.2))
 PREDRIVER_LOAD_Y, OUTPUT_LOAD_Y = 58.0, 38.8
-PREDRIVER_LOAD, OUTPUT_LOAD = (3.0, 36.11), (8.0, 51.62)
-TOP = PREDRIVER_LOAD_Y + PREDRIVER_LOAD[1] + 1.3
+PREDRIVER_LOAD, OUTPUT_LOAD = (6.4, 38.47), (8.0, 51.62)
+HALF_GAP, JOINT = 1.0, 2.0
+TOP = PREDRIVER_LOAD_Y + PREDRIVER_LOAD[1] + JOINT
 FEED_X = {"PDP": 37.6, "PDN": 39.0}
 
 
@@ -286,7 +292,7 @@ def predriver():
         feed(bar, pair_x - 1.1, "Metal2", 0.0, name)
 
     # loads side by side, PDN's through Metal4 and Metal5 across the PDP band
-    load_pair(span, 0.75, PREDRIVER_LOAD, PREDRIVER_LOAD_Y, low, high, "LPN", "LPP")
+    folded_pair(span, 0.75, PREDRIVER_LOAD, PREDRIVER_LOAD_Y, low, high, "LPN", "LPP")
 
     # drain bands out to the feeds of the output pair's gates
     for metal in ("Metal4", "Metal5"):
@@ -311,6 +317,36 @@ def load_pair(span, gap, size, y, low, high, left_name, right_name):
     for metal in ("Metal2", "Metal3"):
         box(metal, lower[0], high[1] - 0.2, lower[2], lower[3])
     canvas.label(right_name, "Metal3", upper[0], TOP - 0.6, upper[2], TOP)
+
+
+def folded_load(x, y, width, length, bottom_metal, drop, name):
+    """Two rsil halves in series, coil half at x and drain half to its right, joined at the top.
+    The drain end drops to a band on the given metals, the coil end rises on Metal5 to the top edge."""
+    drain_x = snap(x + width + HALF_GAP)
+    coil_lower, coil_upper = load(x, y, width, length, "Metal5", None)
+    drain_lower, drain_upper = load(drain_x, y, width, length, bottom_metal, None)
+
+    # joint between the halves' upper ends
+    stack(coil_upper[0], coil_upper[1], drain_upper[2], coil_upper[3], "Metal1", "Metal2")
+    stack(coil_upper[0], coil_upper[1], drain_upper[2], TOP - 0.3, "Metal2", "Metal4")
+
+    # drain end down to its band
+    for metal in drop[1]:
+        box(metal, drain_lower[0], drop[0], drain_lower[2], drain_lower[3])
+
+    # coil end over its own half to the top edge
+    box("Metal5", coil_lower[0], coil_lower[1], coil_lower[2], TOP)
+    canvas.label(name, "Metal5", coil_lower[0], TOP - 0.6, coil_lower[2], TOP)
+
+
+def folded_pair(span, gap, size, y, low, high, left_name, right_name):
+    """Two folded loads side by side over a pair in one orientation, the left one on the low band, the right on the high band."""
+    middle = (span[0] + span[1]) / 2
+    width, length = size
+    left_x = snap(middle - gap - HALF_GAP - 2 * width)
+    right_x = snap(middle + gap)
+    folded_load(left_x, y, width, length, "Metal5", (low[0] + 0.2, ("Metal4", "Metal5")), left_name)
+    folded_load(right_x, y, width, length, "Metal3", (high[1] - 0.2, ("Metal2", "Metal3")), right_name)
 
 
 def bias_line(pads, name):
