@@ -2,7 +2,7 @@
 .include ../cells/sel2.sp
 
 .param tbit=100p tedge=20p tfirst=300p
-.param ilatch=1.15m imaster=3.86m
+.param ilatch=1.08m imaster=4.6m
 .csparam tbit={tbit} tfirst={tfirst}
 
 * supply and tail bias
@@ -20,8 +20,10 @@ xln vdd ln 0 coil l=3.5n
 xpa pdn outp tp 0 sg13_lv_nmos w=48u l=0.13u ng=16
 xpb pdp outn tp 0 sg13_lv_nmos w=48u l=0.13u ng=16
 xpt tp vbn 0 0 sg13_lv_nmos w=800u l=0.5u ng=400
-xrpp lpp pdp 0 rsil w=3u l=36.11u
-xrpn lpn pdn 0 rsil w=3u l=36.11u
+xrpp1 lpp midp 0 rsil w=6.4u l=38.47u
+xrpp2 midp pdp 0 rsil w=6.4u l=38.47u
+xrpn1 lpn midn 0 rsil w=6.4u l=38.47u
+xrpn2 midn pdn 0 rsil w=6.4u l=38.47u
 xlpp vdd lpp 0 coil l=2.2n
 xlpn vdd lpn 0 coil l=2.2n
 
@@ -29,16 +31,17 @@ xlpn vdd lpn 0 coil l=2.2n
 * Each side is a source whose low level is the master's switched current through that
 * corner's load and coil, behind a copy of the load resistor. The coil is left out of the
 * path because it would ring against sel2's gates alone, without the rest of M's load.
-* The shift resistor carries both div2 tails, as in div2.
-xrtop vdd top 0 rppd w=12u l=1.156u
-itop top 0 8.1m
+* The master's shift resistor carries the master's current alone, 4.6 mA at tt from its
+* 340 mV held swing in the div2 hold bench.
+xrtop vdd top 0 rppd w=12u l=1.8685u
+itop top 0 {imaster}
 irepm 0 repm 1m
-xrepm repm 0 0 rsil w=2u l=17.31u
+xrepm repm 0 0 rppd w=12u l=2.7322u
 vsel s 0 pulse(0 1 {tfirst-tedge/2} {tedge} {tedge} {tbit-tedge} {2*tbit})
-bsp spsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 13.0)*(1 - v(s))
-bsn snsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 13.0)*v(s)
-xrmp spsrc sp 0 rsil w=2u l=17.31u
-xrmn snsrc sn 0 rsil w=2u l=17.31u
+bsp spsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 9.2)*(1 - v(s))
+bsn snsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 9.2)*v(s)
+xrmp spsrc sp 0 rppd w=12u l=2.7322u
+xrmn snsrc sn 0 rppd w=12u l=2.7322u
 
 * data: latches L2 and L5, as sources behind copies of their load resistors
 * Serial bits from tfirst: 0 0 0 0 1 1 1 1 0 0 1 1 0 1 1 0 0 1 1 1 0 0 0 1 1 0 0 1 0 0 1 1 0 0.
@@ -70,15 +73,15 @@ vb b 0 pwl(0 0
 + {tfirst+29.5*tbit-tedge/2} 0 {tfirst+29.5*tbit+tedge/2} 1
 + {tfirst+31.5*tbit-tedge/2} 1 {tfirst+31.5*tbit+tedge/2} 0)
 irepl 0 repl 1m
-xrepl repl 0 0 rsil w=1u l=33.55u
+xrepl repl 0 0 rppd w=2u l=1.5755u
 bap apsrc 0 v = v(vdd) - {ilatch}*(1000*v(repl) + 22.8)*(1 - v(a))
 ban ansrc 0 v = v(vdd) - {ilatch}*(1000*v(repl) + 22.8)*v(a)
 bbp bpsrc 0 v = v(vdd) - {ilatch}*(1000*v(repl) + 22.8)*(1 - v(b))
 bbn bnsrc 0 v = v(vdd) - {ilatch}*(1000*v(repl) + 22.8)*v(b)
-xrap apsrc ap 0 rsil w=1u l=33.55u
-xran ansrc an 0 rsil w=1u l=33.55u
-xrbp bpsrc bp 0 rsil w=1u l=33.55u
-xrbn bnsrc bn 0 rsil w=1u l=33.55u
+xrap apsrc ap 0 rppd w=2u l=1.5755u
+xran ansrc an 0 rppd w=2u l=1.5755u
+xrbp bpsrc bp 0 rppd w=2u l=1.5755u
+xrbn bnsrc bn 0 rppd w=2u l=1.5755u
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(outp) v(outn) v(sp) v(sn) v(ap) v(an)
