@@ -160,8 +160,9 @@ marked as such.
      - The driver's output metal, tail strap and back-termination contacts
        are sized for 10.7 mA and 5.7 mA, stated in ``layout/drv.py``.
      - ``signoff run signoff/drv.toml``, whose ``drv_edge`` row runs at
-       SW = 111. The predriver loads' contacts (2.4 mA against 5 mA) stay
-       open.
+       SW = 111. Each predriver load is two 6.4 um rsil halves in series,
+       whose end contacts allow 5.4 mA against the tail's 5.23 mA at
+       ff_wcs_hot.
    * - D6
      - A wide-metal rule without its run length flags legal stubs, and a
        patch to a layout script does nothing unless the copy draws anew.
