@@ -1,11 +1,11 @@
 # bayside-mux
 
-bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-link transmitter on IHP SG13G2. It takes two 5 Gb/s differential streams (D0 and D1) and a 10 GHz differential clock, and sends one 10 Gb/s stream, D0's bit first in each pair, through a back-terminated 50 ohm driver. A 5-bit current DAC trims the output offset in production. The macro uses sg13_lv MOS only and works from 1.14 to 1.26 V over 0 to 100 C. Every CML load is an rsil resistor in series with an off-core coil, so every stage is shunt peaked.
+bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-link transmitter on IHP SG13G2. It takes two 5 Gb/s differential streams (D0 and D1) and a 10 GHz differential clock, and sends one 10 Gb/s stream, D0's bit first in each pair, through a back-terminated 50 ohm driver. A 5-bit current DAC trims the output offset in production. The macro uses sg13_lv MOS only and works from 1.14 to 1.26 V over 0 to 100 C. Every CML load is a poly resistor in series with an off-core coil, so every stage is shunt peaked. The selector, predriver and back-termination loads are rsil, and the clock path's and the latches' loads are rppd, which moves by about 10% over the corners.
 
 ```
  CKP/N 10 GHz -> ckbuf_in -> div2 (/2, shifted loads) --M 5 GHz-----------------------+ select
                                  |                                                    |
-                                 +-> ckbuf_lat (2 stages) --CKL--+ (every latch)       v
+                                 +-> ckbuf_lat (slave S)  --CKL--+ (every latch)       v
  D0P/N 5 Gb/s -> L1 -> L2 (flip-flop) ---------------------------------- D0' -> sel2 -> drv -> OUTP/N 10 Gb/s
  D1P/N 5 Gb/s -> L3 -> L4 -> L5 (flip-flop and latch) ------------------ D1' ->          ^
                                  CKL -> ckbuf_dck -> DCKP/N 5 GHz                       dac <- T[4:0]
@@ -43,22 +43,24 @@ Supply current by block at tt, from `make currents` (schematic cells, 4 ns of th
 | Block | mA |
 | --- | --- |
 | bias | 0.30 |
-| ckbuf_in | 5.10 |
-| ckbuf_lat, both stages | 4.76 |
-| ckbuf_dck | 0.87 |
-| div2 | 7.52 |
-| latches L1 to L5 | 5.56 |
-| sel2 | 1.87 |
-| drv | 13.35 |
+| ckbuf_in | 5.02 |
+| ckbuf_lat | 2.89 |
+| ckbuf_dck | 0.88 |
+| div2 | 9.03 |
+| latches L1 to L5 | 5.42 |
+| sel2 | 1.85 |
+| drv | 13.43 |
 | dac | 1.12 |
-| sum | 40.46 |
-| supply | 40.44 |
+| sum | 39.93 |
+| supply | 39.91 |
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss_hot](doc/eye_ss_hot.png)
 
 The two eye plots are drawn by `make eye-plots` (`python3 -m bayside.plot_eye`) from the prbs records of that `signoff run`, folded on the select edges at the measured sampling phase.
 
 `make mc` runs the trim and dcd benches over 100 samples. On the first cut every binding row held there, and the 2 mV stretch residual row missed in one run of 400 (2.04 mV). Its record is in the design notes, under the plan checks. It has not been run again with the drawn cells.
+
+The loads of ckbuf, div2 and the latches are rppd, where the specification asks for rsil. Three recorded attempts with rsil broke the hold row at ff_cold or the eye at ss_hot, so that rule stays open (see the design notes, rsil loads in the clock path).
 
 The model rows (eye over a long record, eye at 12.5 Gb/s, agreement with the transistors) have no model to run yet. Every open item is listed in `signoff/pending`.
 
