@@ -96,8 +96,7 @@ def held_offset(setting, code, vdd, temp, name):
     zero the latch clocks sit between their levels. So each operating point is the end of a short
     transient with every input held, started from the forced latch and divider states. It must have
     moved by less than 0.1 mV (about 0.06 LSB) over its last 200 ps. The clock is held high, where
-    div2's slave holds and its master follows. With the clock low its master holds too weakly at tt
-    and ff_cold, and the divider oscillates.
+    div2's slave holds and its master follows.
     """
     levels = []
     probes = {"out": "outp,outn", **{latch: f"xdut.{latch}p,xdut.{latch}n" for latch in LATCHES}}
