@@ -20,22 +20,23 @@ Every figure below comes from the `signoff run signoff/bayside_mux.toml` of one 
 | --- | --- | --- | --- | --- |
 | Bit errors over PRBS7 at 10 Gb/s | 0 | 0 at every corner | | extracted sel2, drv and dac |
 | Bit errors from both div2 start-up phases | 0 | 0 at tt, ss_hot and ff_cold | | extracted sel2, drv and dac |
-| Differential eye height at 10 Gb/s | at least 250 mV | 268.95 mV (tt 442.35) | ss_bcs_cold | extracted sel2, drv and dac |
-| 20 to 80% rise time | at most 40 ps | 34.06 ps | ss_hot | extracted sel2, drv and dac |
-| 20 to 80% fall time | at most 40 ps | 33.61 ps | ss_hot | extracted sel2, drv and dac |
-| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 48.62 mW | tt | extracted sel2, drv and dac |
-| Offset after trim, at the trim condition | at most 1 LSB | 0.55 LSB | | extracted sel2, drv and dac |
-| Trim range from mid-scale | at least 20 mV each way | 24.74 mV | | extracted sel2, drv and dac |
-| Trim reach beyond the untrimmed offset | at least 0 mV | 25.38 mV | | extracted sel2, drv and dac |
-| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 1.094 mV over 40 runs | tt, 1.26 V, 100 C | extracted sel2, drv and dac |
-| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 1.133 ps over 10 samples | | extracted sel2, drv and dac |
+| Differential eye height at 10 Gb/s | at least 250 mV | 271.33 mV (tt 427.21) | ss_bcs_cold | extracted sel2, drv and dac |
+| 20 to 80% rise time | at most 40 ps | 35.82 ps | ss_hot | extracted sel2, drv and dac |
+| 20 to 80% fall time | at most 40 ps | 35.35 ps | ss_hot | extracted sel2, drv and dac |
+| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 47.89 mW | tt | extracted sel2, drv and dac |
+| Offset after trim, at the trim condition | at most 1 LSB | 0.50 LSB | | extracted sel2, drv and dac |
+| Trim range from mid-scale | at least 20 mV each way | 24.85 mV | | extracted sel2, drv and dac |
+| Trim reach beyond the untrimmed offset | at least 0 mV | 24.56 mV | | extracted sel2, drv and dac |
+| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 0.991 mV over 40 runs | | extracted sel2, drv and dac |
+| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 1.401 ps over 10 samples | | extracted sel2, drv and dac |
+| div2 holds M with the clock stopped or held, 100 ns (the project's own row) | at least 150 mV | 177.13 mV | ff_cold, clock stopped low | extracted sel2, drv and dac |
 
 The drawn cells' own configurations each print SIGNOFF PASS in that run:
 
 | Cell | Area | Own row | Worst on the extraction |
 | --- | --- | --- | --- |
-| sel2 | 2833.8 um2 | 20 to 80% output edge into the predriver, at most 65 ps | 58.5 ps at ss_hot |
-| drv | 7905.6 um2 | 20 to 80% output edge at SW = 111 into 50 ohm and 200 fF, at most 40 ps | 20.7 ps at ss_hot |
+| sel2 | 2833.8 um2 | 20 to 80% output edge into the predriver, at most 65 ps | 60.2 ps at ss_hot |
+| drv | 8156.5 um2 | 20 to 80% output edge at SW = 111 into 50 ohm and 200 fF, at most 40 ps | 21.9 ps at ss_hot |
 | dac | 5784.1 um2 | smallest code step, at least 0.5 LSB | 0.995 LSB |
 
 Supply current by block at tt, from `make currents` (schematic cells, 4 ns of the prbs stimulus):
@@ -56,9 +57,9 @@ Supply current by block at tt, from `make currents` (schematic cells, 4 ns of th
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss_hot](doc/eye_ss_hot.png)
 
-The two eye plots are drawn by `make eye-plots` (`python3 -m bayside.plot_eye`) from the prbs records of that `signoff run`, folded on the select edges at the measured sampling phase.
+The two eye plots are drawn by `make eye-plots` (`python3 -m bayside.plot_eye`, which needs matplotlib), folded on the select edges at the measured sampling phase. They come from the prbs records of the previous clean-clone run, before the static divider and the folded predriver loads, and have not been redrawn from the run above.
 
-`make mc` runs the trim and dcd benches over 100 samples. On the first cut every binding row held there, and the 2 mV stretch residual row missed in one run of 400 (2.04 mV). Its record is in the design notes, under the plan checks. It has not been run again with the drawn cells.
+`make mc` runs the trim and dcd benches over 100 samples. On the first cut every binding row held there, and the 2 mV stretch residual row missed in one run of 400 (2.04 mV). Its record is in the design notes, under the plan checks. It has not completed on the present design, so that item stays open.
 
 The loads of ckbuf, div2 and the latches are rppd, where the specification asks for rsil. Three recorded attempts with rsil broke the hold row at ff_cold or the eye at ss_hot, so that rule stays open (see the design notes, rsil loads in the clock path).
 
@@ -143,4 +144,4 @@ Block benches in `benches/blocks` run one block at a time, each with a copy or a
 
 `.ci/run` installs the Python packages and any missing Debian tools, then runs `make check`. It expects `signoff`, ngspice and the PDK from the build machine's image.
 
-A `.ci/run` in a clean clone with an empty HOME, with sel2, drv and dac drawn and simulated as their merged extractions, took 14 min 41 s on an 8-core machine and 104 minutes of processor time, while other simulations shared the machine. That run gave eye 268.95 mV (worst, ss_bcs_cold), eye at tt 442.35 mV, rise 34.06 ps and fall 33.61 ps (ss_hot), power 48.62 mW at tt, 0 bit errors at every corner and from both divider phases, offset after trim 0.55 LSB, trim range 24.74 mV, residual 1.094 mV and dcd 1.133 ps, on the extracted selector, driver and DAC with the clock path and latches as schematics.
+A `.ci/run` in a clean clone with an empty HOME, with sel2, drv and dac drawn and simulated as their merged extractions, took 14 min 49 s on an 8-core machine and 103 minutes of processor time (6122 s user, 64 s system, from `/usr/bin/time -v`), with the machine otherwise idle. That run gave eye 271.33 mV (worst, ss_bcs_cold), eye at tt 427.21 mV, rise 35.82 ps and fall 35.35 ps (ss_hot), power 47.89 mW at tt, 0 bit errors at every corner and from both divider phases, div2 hold 177.13 mV, offset after trim 0.50 LSB, trim range 24.85 mV, residual 0.991 mV and dcd 1.401 ps, on the extracted selector, driver and DAC with the clock path and latches as schematics.

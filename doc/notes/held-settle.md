@@ -6,7 +6,7 @@ In a clean-clone `.ci/run`, the residual row lost one of its 40 runs: at tt, 1.1
 
 ## Cause
 
-The held benches start from the divider state in the divider phase include. That state still set the slave to the first cut's levels (0.25 and 0.55 V below VDD), 150 mV from the static divider's (0.1 and 0.45 V). The slave then settled through the latch clock buffer, whose tail kicked the bias lines, and with VBNS now decoupled by 2.4 pF the output took longer to come to rest.
+The held benches start from the divider state in the divider phase include. That state still set the slave to the first cut's levels (0.25 and 0.55 V below VDD), 150 mV from the static divider's (0.1 and 0.45 V). The slave then had to settle through the latch clock buffer at the start of every held transient. The path by which that reached the output was not probed; the bias lines, which VBNS's new 2.4 pF makes slower, are the likely one.
 
 ## Fix
 
