@@ -1,7 +1,7 @@
 * div2 hold bench: whole macro, data held, clock stopped or held
 .include ../cells/bayside_mux.sp
 
-* 0 stops the clock high after seven rises, 1 stops it low after the seventh fall,
+* 0 stops the clock high after six rises, 1 stops it low after the sixth fall,
 * 2 holds it high and 3 holds it low from the operating point
 .param case=0
 .param ph={case > 2.5 ? -0.25 : 0}

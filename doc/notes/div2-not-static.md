@@ -24,7 +24,7 @@ That divider still did not hold with the clock stopped low at tt and ff_cold, an
 - Each latch has its own shift resistor. The master keeps 0.25 V for the selector's select pair, and the slave 0.1 V.
 - The latch clock is now taken from the slave's outputs (see the note on the latch sampling phase).
 
-The div2 hold row of the project's configuration now holds M at every locked corner. `signoff sim signoff/bayside_mux.toml div2_hold --corner tt,ss_hot,ss_cold,ff_cold --at case=0,1,2,3` printed these values of hold_mv (the smallest differential of M over 100 ns, signed by its state after the stop):
+The div2 hold row of the project's configuration now holds M at every locked corner. `signoff sim signoff/bayside_mux.toml div2_hold --corner tt,ss_hot,ss_cold,ff_cold --at case=0,1,2,3` printed these values of hold_mv (the smallest differential of M over 100 ns, signed by its state after the stop), on the design before the VBNS capacitor, the folded predriver loads and the slave's own starting levels. The clean-clone CI run of the final design gives 177.1 mV at ff_cold with the clock stopped low, the least of its 16 values.
 
 | Corner | Stopped high | Stopped low | Held high | Held low |
 | --- | --- | --- | --- | --- |
