@@ -49,6 +49,12 @@ def pins(code, data0, data1, clock_high=False):
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
         "iref vdd iref 100u",
+        # Under mismatch, Newton's first steps can run the bias lines off: at tt, make mc's
+        # samples 47 and 89 reached an operating point with VBN at 1e14 V and then stopped with
+        # a timestep too small. The lines' tt levels as a starting guess (a nodeset does not
+        # hold them) bring both to the bias tree's own point, and leave a converging sample
+        # where it was (sample 46 alike to 1e-10 V).
+        ".nodeset v(iref)=0.8 v(xdut.vbn)=0.42 v(xdut.vbns)=0.57",
         "vsw0 sw0 0 0",
         "vsw1 sw1 0 0",
         "vsw2 sw2 0 {vdd}",

@@ -19,7 +19,8 @@ import draw  # noqa: E402
 # pair is fully switched. Each predriver load is therefore two 6.4 um rsil in series, whose
 # bar contacts span 18 pitches (5.4 mA). The halves stand side by side and are joined at the
 # top, so the cell grows by 3 um in height, not by the 42 um of one 6.4 um rsil. The joint
-# (Metal1 to Metal4) and the coil end's Metal5 line each carry more than 9 mA.
+# (Metal1 1.23 um, Metal2 to Metal4 1.63 um high: 11 mA) and the coil end's Metal5 line
+# (6.36 um: 12.7 mA) are sized for more than the 5.23 mA that they carry.
 
 CUT, CUT_SPACE, ARRAY_SPACE = 0.19, 0.22, 0.29
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}

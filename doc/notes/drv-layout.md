@@ -75,6 +75,10 @@ Each load now carries about 25 fF of the model's area capacitance in its middle 
 
 Every run had 0 bit errors in 133 bits. At ss_bcs_cold the worst high and low samples fall on the same bits in both runs, in the alternating stretches of the pattern, and the worst high sample fell from 158 to 138 mV. The settled swing at the sampling phase fell less, from 366.8 to 349.0 mV. The predriver nodes were not probed, but with bcs passives at 0 C the predriver's swing is at its smallest, so the output pair is likely not fully switched on single bits and the load's bandwidth reaches the eye there. Every arrangement that gives each end 18 pitches at this resistance (one wide rsil, halves in series, or rsil in parallel) has about the same resistor area and therefore about the same capacitance, so no other arrangement was tried.
 
+### The two sides' wiring
+
+The folded loads take their drain ends down on different metals: LPN's drain half drops to the low band on Metal4 and Metal5, which is PDN's and crosses the PDP band, and LPP's to the high band on Metal2 and Metal3, which is PDP's. The sums of the wiring capacitors on each net in build/merged/drv.spice, extracted at f1920ff, are 41.14 fF on pdp against 39.70 fF on pdn (3.6%), and 10.80 fF on LPP against 9.17 fF on LPN. The output nets match (53.81 and 53.48 fF). The edge of each side was not simulated apart. The rows that see the difference run on this extraction: dcd (at most 6 ps after trim under mismatch) read 1.401 ps in the clean-clone CI run at f1920ff, and drv_edge 21.9 ps at ss_hot. No change was drawn.
+
 ## Spacing between two wide lines not measured
 
 layout/rules.py did not report the spacing between two wide lines, because KLayout's separation check between the metal and its wide part skips a pair where both lines are wide. Two 3 um lines of Metal2 0.2 um apart read "none". rules.py now adds a space check among the wide lines themselves, and tests/test_rules.py holds that case and a legal one 0.3 um apart. `python3 layout/rules.py build/gds/dac.gds build/gds/drv.gds` then gave 0 violations.
