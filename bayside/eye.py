@@ -9,7 +9,10 @@ import numpy as np
 
 from . import prbs
 
-START = 3e-9
+# The record opens 6 ns in. With 2.4 pF on VBNS, the line settles from its operating point to its
+# mean under data in a few nanoseconds (about 5 mV at ff with wcs passives, 1.26 V and 100 C),
+# and the drift check below reads it; 3 ns left 0.55% there.
+START = 6e-9
 SETTLE = 1e-9
 MIN_BITS = 127
 PHASE_STEP = 1e-12

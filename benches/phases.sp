@@ -61,7 +61,7 @@ cdckn dckn 0 50f
 .ic v(xdut.sp)={phase > 0.5 ? vdd-0.25 : vdd-0.55} v(xdut.sn)={phase > 0.5 ? vdd-0.55 : vdd-0.25}
 
 .option method=gear reltol=1e-4
-.tran 0.5p 16.6n
+.tran 0.5p 19.6n
 .save v(outp) v(outn) v(xdut.mp) v(xdut.mn) v(dckp) v(dckn) v(d0p) v(d0n) v(d1p) v(d1n) v(xdut.vbn) v(xdut.vbns) i(vvdd)
 .control
 run

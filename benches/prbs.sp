@@ -44,7 +44,7 @@ cdckn dckn 0 50f
 .include divider_phase.inc
 
 .option method=gear reltol=1e-4
-.tran 0.5p 16.6n
+.tran 0.5p 19.6n
 .save v(outp) v(outn) v(xdut.mp) v(xdut.mn) v(xdut.vbn) v(xdut.vbns) i(vvdd)
 .control
 run

@@ -151,8 +151,8 @@ marked as such.
        only at 1.26 V.
      - moderate
      - ff with bcs passives at 1.14 V and 0 C is one of the crossings.
-     - ``make crossings`` at ff_low_cold (prbs 333.7 mV, 0 errors, on the
-       schematic selector and driver).
+     - ``make crossings`` at ff_low_cold (prbs 337.1 mV, 0 errors, with the
+       selector, driver and DAC extracted; the plan checks, make crossings).
    * - D5
      - SW = 111 with T at either end puts 5.7 mA in one back-termination
        rsil at 100 C, more than the mid-code current.

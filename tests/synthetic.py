@@ -37,7 +37,7 @@ def output(time, serial, amplitude=0.2, delay=60e-12, rise=30e-12, fall=30e-12, 
     return value
 
 
-def record(serial, stop=16.6e-9, odd=False, current=-0.035, vbn_end=0.5, **options):
+def record(serial, stop=19.6e-9, odd=False, current=-0.035, vbn_end=0.5, **options):
     time = np.arange(0.0, stop, STEP)
     select = select_signal(time, odd=odd)
     differential = output(time, serial, latency=prbs.LATENCY + odd, **options)

@@ -27,7 +27,8 @@ def test_clean_record():
 def test_slow_edge_is_the_worst_wherever_it_lies():
     bits = np.array(SERIAL)
     lag = prbs.LATENCY
-    edges = [index for index in range(40, 160) if bits[index - lag - 2] == bits[index - lag - 1] != bits[index - lag]]
+    first = round(eye.START / prbs.UI) + 10  # the record's own bits, clear of its opening
+    edges = [index for index in range(first, first + 120) if bits[index - lag - 2] == bits[index - lag - 1] != bits[index - lag]]
     rising = [index for index in edges if bits[index - lag]]
     for index in (rising[0], rising[-1]):
         found = measure(record(SERIAL, rise=30e-12, fall=30e-12, slow=(index, 60e-12)))

@@ -14,7 +14,7 @@ bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/bayside_mux.toml` of one `.ci/run` in a clean clone, at the specification's corners (tt at 1.2 V and 27 C, ss_hot at 1.14 V and 100 C with wcs passives, ss_cold at 1.14 V and 0 C with wcs passives, ff_cold at 1.26 V and 0 C with bcs passives) and at ss_bcs_cold (1.14 V, 0 C, ss devices with bcs passives). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples.
+Every figure below comes from the `signoff run signoff/bayside_mux.toml` of one `.ci/run` in a clean clone, at the specification's corners (tt at 1.2 V and 27 C, ss_hot at 1.14 V and 100 C with wcs passives, ss_cold at 1.14 V and 0 C with wcs passives, ff_cold at 1.26 V and 0 C with bcs passives) and at two crossings kept in CI: ss_bcs_cold (1.14 V, 0 C, ss devices with bcs passives) and ff_wcs_hot (1.26 V, 100 C, ff devices with wcs passives). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples.
 
 | Row of the specification | Limit | Result | Worst at | Source |
 | --- | --- | --- | --- | --- |
@@ -59,7 +59,7 @@ Supply current by block at tt, from `make currents` (schematic cells, 4 ns of th
 
 The two eye plots are drawn by `make eye-plots` (`python3 -m bayside.plot_eye`, which needs matplotlib), folded on the select edges at the measured sampling phase. They come from the prbs records of the previous clean-clone run, before the static divider and the folded predriver loads, and have not been redrawn from the run above.
 
-`make mc` runs the trim and dcd benches over 100 samples. On the first cut every binding row held there, and the 2 mV stretch residual row missed in one run of 400 (2.04 mV). Its record is in the design notes, under the plan checks. It has not completed on the present design, so that item stays open.
+`make mc` runs the trim and dcd benches over 100 fixed-seed mismatch samples. Its run at 951ada5 (65 minutes on 8 cores, sel2, drv and dac extracted) met every row: offset after trim 0.563 LSB, trim range 24.36 mV, residual 1.138 mV (so also the 2 mV stretch), duty-cycle distortion 1.803 ps. Its table is in the design notes, under the plan checks, beside the first cut's, where the stretch residual missed once in 400 runs (2.04 mV).
 
 The loads of ckbuf, div2 and the latches are rppd, where the specification asks for rsil. Three recorded attempts with rsil broke the hold row at ff_cold or the eye at ss_hot, so that rule stays open (see the design notes, rsil loads in the clock path).
 

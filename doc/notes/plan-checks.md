@@ -1,6 +1,22 @@
 # Plan checks outside the locked rows
 
-These are the make targets that check the plan's own rules. Each was run once on the revision that the README's results come from, on the schematic netlists. What each printed is summarised here, misses included.
+These are the make targets that check the plan's own rules. What each printed is summarised here, misses included. The crossings and mc sections name the revision and netlists that they ran on. The other sections ran on the schematic netlists of the revision whose results the README gave when each was written.
+
+## make crossings
+
+The block benches and make timing ran at 951ada5 (`signoff sim benches/crossings.toml prbs ckbuf_step latch_step sel2_step drv_step dac_step --corner` with the seven crossings, `-j 8 --out build/signoff/crossings`, then `python3 -m bayside.timing --corners` with the same list), with sel2, drv and dac extracted. That run's prbs record at ff_wcs_hot failed its bias-drift check (see the note on VBNS moving with the pattern). The prbs column comes from the rerun with the records opened at 6 ns (`signoff sim benches/crossings.toml prbs --corner` with the seven crossings, `-j 7 --out build/signoff/crossings2`). Block benches: ckbuf_step's latch clock step, latch_step's clock-to-output rise, sel2_step's smallest eye and errors, drv_step's 20 to 80% rise and fall into 50 ohm and 200 fF, dac_step's smallest and largest code step.
+
+| Crossing | Eye | Bit errors | Rise / fall | VBNS drift | Latch clock step | Latch clock to Q | sel2 eye | drv rise / fall | DAC step, LSB | Timing margin |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_bcs_cold | 272.5 mV | 0 | 23.2 / 22.4 ps | 0.00% | 550 mV | 64.5 ps | 204 mV, 0 errors | 14.6 / 14.5 ps | 0.994 to 1.006 | 35 ps |
+| ss_bcs_hot | 345.0 mV | 0 | 30.7 / 30.5 ps | 0.05% | 558 mV | 63.4 ps | 273 mV, 0 errors | 19.2 / 19.2 ps | 0.995 to 1.006 | 27 ps |
+| ff_low_cold | 337.1 mV | 0 | 21.2 / 20.7 ps | 0.10% | 599 mV | 65.0 ps | 232 mV, 0 errors | 14.5 / 14.3 ps | 0.996 to 1.004 | 37 ps |
+| ff_low_hot | 427.2 mV | 0 | 27.1 / 27.2 ps | 0.19% | 595 mV | 64.0 ps | 298 mV, 0 errors | 18.8 / 18.7 ps | 0.996 to 1.004 | 32 ps |
+| ff_wcs_cold | 467.9 mV | 0 | 22.1 / 21.9 ps | 0.03% | 721 mV | 74.9 ps | 316 mV, 0 errors | 16.8 / 16.7 ps | 0.996 to 1.004 | 33 ps |
+| ff_wcs_hot | 532.3 mV | 0 | 29.0 / 28.7 ps | 0.38% | 695 mV | 74.8 ps | 325 mV, 0 errors | 22.6 / 22.4 ps | 0.997 to 1.003 | 34 ps |
+| tt_low_cold | 380.0 mV | 0 | 23.2 / 23.2 ps | 0.01% | 619 mV | 70.4 ps | 253 mV, 0 errors | 16.1 / 16.0 ps | 0.995 to 1.005 | 43 ps |
+
+Every prbs record compared 133 bits. make timing printed timing_misses = 0, worst margin 27 ps at ss_bcs_hot, against the 20 ps that the retimed edges need. The prbs power ran from 41.97 mW (ss_bcs_cold) to 54.09 mW (ff_wcs_hot). The power row applies at tt alone, but signoff sim judged it at every crossing and printed it missed at ff_wcs_cold and ff_wcs_hot, so the prbs rerun exited with 1 (listed as sim-row-corners in signoff/pending). ff_wcs_hot is now a corner of signoff/bayside_mux.toml.
 
 ## make coil
 
@@ -60,7 +76,26 @@ The bias tree starts from IREF alone and has no self-biased loop. Its lines take
 
 ## make mc
 
-`signoff sim signoff/bayside_mux.toml trim dcd --samples 100` (seeds 1 to 100) took 44 minutes on 8 cores. Every binding row holds over the 100 samples. The stretch residual row misses once.
+### Present design
+
+`signoff sim signoff/bayside_mux.toml trim dcd --samples 100 -j 8 --out build/signoff/mc100` (seeds 1 to 100, the trim bench at seven settings and the dcd bench at tt) ran at 951ada5 with sel2, drv and dac extracted and the other cells schematic. It took 65 minutes on 8 cores and printed every row met over the 100 samples.
+
+| Row | Limit | Worst over 100 samples | Where |
+| --- | --- | --- | --- |
+| Offset after trim | at most 1 LSB | 0.563 LSB | tt, sample 45 |
+| Trim range | at least 20 mV | 24.36 mV | ff_cold, sample 96 |
+| Trim reach beyond the untrimmed offset | at least 0 mV | 24.25 mV | ff_cold, sample 94 |
+| Residual offset | at most 4 mV | 1.138 mV | tt, 1.26 V, 100 C, sample 84 |
+| Residual offset, stretch | at most 2 mV | 1.138 mV | tt, 1.26 V, 100 C, sample 84 |
+| Duty-cycle distortion | at most 6 ps | 1.803 ps | tt, sample 61 |
+
+The untrimmed offset spreads from -0.53 to 2.38 mV over the samples and the three corners, and the LSB from 1.63 to 1.91 mV. The trim code is 14 to 16.
+
+The same run at f1920ff, before the held benches had a nodeset, stopped in samples 47 and 89 at every tt setting (see the note on the operating point lost under mismatch). Its ss_hot and ff_cold figures are the same as above.
+
+### First cut
+
+`signoff sim signoff/bayside_mux.toml trim dcd --samples 100` (seeds 1 to 100) took 44 minutes on 8 cores on the first cut. Every binding row held over the 100 samples. The stretch residual row missed once.
 
 | Row | Limit | Worst over 100 samples | Where |
 | --- | --- | --- | --- |
@@ -71,4 +106,4 @@ The bias tree starts from IREF alone and has no self-biased loop. Its lines take
 | Residual offset, stretch | at most 2 mV | 2.04 mV, missed by this one run of 400 | tt, 1.14 V, 0 C, sample 22 |
 | Duty-cycle distortion | at most 6 ps | 1.13 ps | tt, sample 22 |
 
-The untrimmed offset spreads from -1.6 to 4.0 mV over the samples, and the LSB from 1.63 to 1.91 mV.
+The untrimmed offset spread from -1.6 to 4.0 mV over the samples, and the LSB from 1.63 to 1.91 mV.
