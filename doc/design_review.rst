@@ -118,7 +118,7 @@ marked as such.
      - serious
      - 100 ohm predriver loads and a 170 um output pair, so the output stage
        limits. The crossing is a corner of the project's configuration.
-     - ``prbs`` at ss_bcs_cold in every ``signoff run`` (271.3 mV in the
+     - ``prbs`` at ss_bcs_cold in every ``signoff run`` (272.5 mV in the
        clean-clone CI run, with the drawn selector, driver and DAC).
    * - D1
      - A divider clock coupled through a capacitor decays when it stops, and

@@ -20,10 +20,10 @@ Every figure below comes from the `signoff run signoff/bayside_mux.toml` of one 
 | --- | --- | --- | --- | --- |
 | Bit errors over PRBS7 at 10 Gb/s | 0 | 0 at every corner | | extracted sel2, drv and dac |
 | Bit errors from both div2 start-up phases | 0 | 0 at tt, ss_hot and ff_cold | | extracted sel2, drv and dac |
-| Differential eye height at 10 Gb/s | at least 250 mV | 271.33 mV (tt 427.21) | ss_bcs_cold | extracted sel2, drv and dac |
-| 20 to 80% rise time | at most 40 ps | 35.82 ps | ss_hot | extracted sel2, drv and dac |
-| 20 to 80% fall time | at most 40 ps | 35.35 ps | ss_hot | extracted sel2, drv and dac |
-| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 47.89 mW | tt | extracted sel2, drv and dac |
+| Differential eye height at 10 Gb/s | at least 250 mV | 272.47 mV (tt 425.89) | ss_bcs_cold | extracted sel2, drv and dac |
+| 20 to 80% rise time | at most 40 ps | 35.79 ps | ss_hot | extracted sel2, drv and dac |
+| 20 to 80% fall time | at most 40 ps | 35.31 ps | ss_hot | extracted sel2, drv and dac |
+| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 47.87 mW | tt | extracted sel2, drv and dac |
 | Offset after trim, at the trim condition | at most 1 LSB | 0.50 LSB | | extracted sel2, drv and dac |
 | Trim range from mid-scale | at least 20 mV each way | 24.85 mV | | extracted sel2, drv and dac |
 | Trim reach beyond the untrimmed offset | at least 0 mV | 24.56 mV | | extracted sel2, drv and dac |
@@ -144,4 +144,4 @@ Block benches in `benches/blocks` run one block at a time, each with a copy or a
 
 `.ci/run` installs the Python packages and any missing Debian tools, then runs `make check`. It expects `signoff`, ngspice and the PDK from the build machine's image.
 
-A `.ci/run` in a clean clone with an empty HOME, with sel2, drv and dac drawn and simulated as their merged extractions, took 14 min 49 s on an 8-core machine and 103 minutes of processor time (6122 s user, 64 s system, from `/usr/bin/time -v`), with the machine otherwise idle. That run gave eye 271.33 mV (worst, ss_bcs_cold), eye at tt 427.21 mV, rise 35.82 ps and fall 35.35 ps (ss_hot), power 47.89 mW at tt, 0 bit errors at every corner and from both divider phases, div2 hold 177.13 mV, offset after trim 0.50 LSB, trim range 24.85 mV, residual 0.991 mV and dcd 1.401 ps, on the extracted selector, driver and DAC with the clock path and latches as schematics.
+A `.ci/run` in a clean clone with an empty HOME at aef2b9f, with sel2, drv and dac drawn and simulated as their merged extractions, took 15 min 55 s on an 8-core machine and 112 minutes of processor time (6654 s user, 75 s system, from `/usr/bin/time -v`), with the machine otherwise idle. That run gave eye 272.47 mV (worst, ss_bcs_cold), eye at tt 425.89 mV and 532.33 mV at ff_wcs_hot, rise 35.79 ps and fall 35.31 ps (ss_hot), power 47.87 mW at tt, 0 bit errors at every corner and from both divider phases, div2 hold 177.13 mV, offset after trim 0.50 LSB, trim range 24.85 mV, residual 0.991 mV and dcd 1.401 ps, on the extracted selector, driver and DAC with the clock path and latches as schematics.
