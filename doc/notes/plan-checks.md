@@ -6,7 +6,7 @@ These are the make targets that check the plan's own rules. What each printed is
 
 The block benches and make timing ran at 951ada5 (`signoff sim benches/crossings.toml prbs ckbuf_step latch_step sel2_step drv_step dac_step --corner` with the seven crossings, `-j 8 --out build/signoff/crossings`, then `python3 -m bayside.timing --corners` with the same list), with sel2, drv and dac extracted. That run's prbs record at ff_wcs_hot failed its bias-drift check (see the note on VBNS moving with the pattern). The prbs column comes from the rerun with the records opened at 6 ns (`signoff sim benches/crossings.toml prbs --corner` with the seven crossings, `-j 7 --out build/signoff/crossings2`). Block benches: ckbuf_step's latch clock step, latch_step's clock-to-output rise, sel2_step's smallest eye and errors, drv_step's 20 to 80% rise and fall into 50 ohm and 200 fF, dac_step's smallest and largest code step.
 
-| Crossing | Eye | Bit errors | Rise / fall | VBNS drift | Latch clock step | Latch clock to Q | sel2 eye | drv rise / fall | DAC step, LSB | Timing margin |
+| Crossing | Eye | Bit errors | Rise / fall | VBNS drift | Latch clock step | Latch clock to Q, rising | sel2 eye | drv rise / fall | DAC step, LSB | Timing margin |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_bcs_cold | 272.5 mV | 0 | 23.2 / 22.4 ps | 0.00% | 550 mV | 64.5 ps | 204 mV, 0 errors | 14.6 / 14.5 ps | 0.994 to 1.006 | 35 ps |
 | ss_bcs_hot | 345.0 mV | 0 | 30.7 / 30.5 ps | 0.05% | 558 mV | 63.4 ps | 273 mV, 0 errors | 19.2 / 19.2 ps | 0.995 to 1.006 | 27 ps |
