@@ -77,7 +77,7 @@ Every run had 0 bit errors in 133 bits. At ss_bcs_cold the worst high and low sa
 
 ### The two sides' wiring
 
-The folded loads take their drain ends down on different metals: LPN's drain half drops to the low band on Metal4 and Metal5, which is PDN's and crosses the PDP band, and LPP's to the high band on Metal2 and Metal3, which is PDP's. The sums of the wiring capacitors on each net in build/merged/drv.spice, extracted at f1920ff, are 41.14 fF on pdp against 39.70 fF on pdn (3.6%), and 10.80 fF on LPP against 9.17 fF on LPN. The output nets match (53.81 and 53.48 fF). The edge of each side was not simulated apart. The rows that see the difference run on this extraction: dcd (at most 6 ps after trim under mismatch) read 1.401 ps in the clean-clone CI run at f1920ff, and drv_edge 21.9 ps at ss_hot. No change was drawn.
+The folded loads take their drain ends down on different metals: LPN's drain half drops to the low band on Metal4 and Metal5, which is PDN's and crosses the PDP band, and LPP's to the high band on Metal2 and Metal3, which is PDP's. The sums of the wiring capacitors on each net in build/merged/drv.spice (byte for byte the extraction that the clean-clone CI run at aef2b9f made) are 41.14 fF on pdp against 39.70 fF on pdn (3.6%), and 10.80 fF on LPP against 9.17 fF on LPN. The output nets match (53.81 and 53.48 fF). The edge of each side was not simulated apart. The rows that see the difference run on this extraction: dcd (at most 6 ps after trim under mismatch) read 1.401 ps in the clean-clone CI run at f1920ff, and drv_edge 21.9 ps at ss_hot. No change was drawn.
 
 ## Spacing between two wide lines not measured
 

@@ -4,7 +4,7 @@ These are the make targets that check the plan's own rules. What each printed is
 
 ## make crossings
 
-The block benches and make timing ran at 951ada5 (`signoff sim benches/crossings.toml prbs ckbuf_step latch_step sel2_step drv_step dac_step --corner` with the seven crossings, `-j 8 --out build/signoff/crossings`, then `python3 -m bayside.timing --corners` with the same list), with sel2, drv and dac extracted. That run's prbs record at ff_wcs_hot failed its bias-drift check (see the note on VBNS moving with the pattern). The prbs column comes from the rerun with the records opened at 6 ns (`signoff sim benches/crossings.toml prbs --corner` with the seven crossings, `-j 7 --out build/signoff/crossings2`). Block benches: ckbuf_step's latch clock step, latch_step's clock-to-output rise, sel2_step's smallest eye and errors, drv_step's 20 to 80% rise and fall into 50 ohm and 200 fF, dac_step's smallest and largest code step.
+The block benches and make timing ran at 951ada5 (`signoff sim benches/crossings.toml prbs ckbuf_step latch_step sel2_step drv_step dac_step --corner` with the seven crossings, `-j 8 --out build/signoff/crossings`, then `python3 -m bayside.timing --corners` with the same list), with sel2, drv and dac extracted. That run's prbs record at ff_wcs_hot failed its bias-drift check (see the note on VBNS moving with the pattern). The prbs columns come from the rerun with the records opened at 6 ns, on the benches and cells of aef2b9f before ff_wcs_hot moved from benches/crossings.toml into signoff/bayside_mux.toml (`signoff sim benches/crossings.toml prbs --corner` with the seven crossings, `-j 7 --out build/signoff/crossings2`). Block benches: ckbuf_step's latch clock step, latch_step's clock-to-output rise, sel2_step's smallest eye and errors, drv_step's 20 to 80% rise and fall into 50 ohm and 200 fF, dac_step's smallest and largest code step.
 
 | Crossing | Eye | Bit errors | Rise / fall | VBNS drift | Latch clock step | Latch clock to Q, rising | sel2 eye | drv rise / fall | DAC step, LSB | Timing margin |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |

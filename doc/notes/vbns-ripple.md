@@ -20,7 +20,7 @@ A 2.4 pF MIM capacitor (40 by 40 um) on VBNS in the bias cell. The same run then
 
 ## Cause
 
-The line settles from its operating point, where no data moves, to its mean under data, about 5 mV lower at this corner. The same deck without the 2.4 pF capacitor (a scratch copy) reached that mean within 5 ns, from 528.3 mV, and then wandered between 516.5 and 519.0 mV with the pattern, at 17 mV peak to peak. The capacitor keeps the ripple to a third, but the 4 um output diode charges it with a time constant of a few nanoseconds, and the record opened at 3 ns.
+The line settles from its operating point, where no data moves, to its mean under data, about 5 mV lower at this corner. The same deck without the 2.4 pF capacitor (a scratch copy) reached that mean within 5 ns, from 528.3 mV, and then wandered between 516.5 and 519.0 mV with the pattern, at 17 mV peak to peak. The capacitor keeps the ripple to a third, but through the 4 um output diode it takes the few nanoseconds seen above to settle, and the record opened at 3 ns.
 
 ## Fix
 
