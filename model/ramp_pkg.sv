@@ -1,0 +1,13 @@
+// Linear edge
+
+package ramp_pkg;
+
+  // share of a step at offset from its centre, for a linear ramp of full width width
+  function automatic real ramp(input real offset, input real width);
+    if (width <= 0.0) return offset >= 0.0 ? 1.0 : 0.0;
+    if (offset <= -width / 2.0) return 0.0;
+    if (offset >= width / 2.0) return 1.0;
+    return offset / width + 0.5;
+  endfunction
+
+endpackage
