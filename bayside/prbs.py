@@ -29,6 +29,18 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
+def prbs15(count, seed=0x7FFF):
+    """Bits of x^15 + x^14 + 1 from a Fibonacci register, 32767 long before it repeats."""
+    state, bits = seed & 0x7FFF, []
+    if not state:
+        raise ValueError("a PRBS15 register must not start at zero")
+    for _ in range(count):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | new) & 0x7FFF
+        bits.append(new)
+    return bits
+
+
 def split(serial):
     """D0 takes the even bits and D1 the odd ones, so D0 leaves first in each pair."""
     return serial[0::2], serial[1::2]

@@ -89,3 +89,13 @@ def test_prbs7_period_and_split():
     assert sum(bits[:127]) == 64
     even, odd = prbs.split(bits[:10])
     assert even == bits[0:10:2] and odd == bits[1:10:2]
+
+
+def test_prbs15_period():
+    bits = prbs.prbs15(2 * 32767)
+    assert bits[:32767] == bits[32767:]
+    assert sum(bits[:32767]) == 16384
+    for factor in (7, 31, 151, 217, 1057, 4681):
+        assert bits[:factor] != bits[factor:2 * factor] or bits[:32767] != bits[factor:factor + 32767]
+    with pytest.raises(ValueError):
+        prbs.prbs15(4, seed=0)
