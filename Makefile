@@ -11,7 +11,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/draw.py layout/rules.py layout/picture.py,$(wildcard layout/*.py)))
 SAMPLES ?= 10
 
-.PHONY: all sources layout extract layout-pictures sim corners crossings currents mc trim test check coil headroom timing div2-rate powerup pending eye-plots
+.PHONY: all sources layout extract layout-pictures sim corners crossings currents mc trim test check coil headroom timing div2-rate powerup pending eye-plots \
+	eye-model trim-sweep swing-sweep noise datasheet
 
 all: sources
 
@@ -98,3 +99,20 @@ check:
 eye-plots:
 	$(PYTHON) -m bayside.plot_eye build/signoff/bayside_mux/spec/prbs/tt/prbs.txt doc/eye_tt.png --vdd 1.2 --title "tt, 1.2 V, 27 C"
 	$(PYTHON) -m bayside.plot_eye build/signoff/bayside_mux/spec/prbs/ss_hot/prbs.txt doc/eye_ss_hot.png --vdd 1.14 --title "ss_hot, 1.14 V, 100 C"
+
+# long model eyes at tt and the worst corner, from the model records of the last signoff run
+eye-model:
+	$(PYTHON) -m bayside.plot_model_eye build/signoff/bayside_mux/spec/model doc
+
+# datasheet sources, each a recorded run of its own
+trim-sweep: extract
+	$(SIGNOFF) sim $(CROSSINGS) trim_sweep --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/trim_sweep
+
+swing-sweep: extract
+	$(SIGNOFF) sim $(CROSSINGS) swing_sweep --corner tt --out build/signoff/swing_sweep
+
+noise: extract
+	$(SIGNOFF) sim $(CROSSINGS) noise --corner tt --out build/signoff/noise
+
+datasheet:
+	$(PYTHON) -m bayside.datasheet
