@@ -1,6 +1,7 @@
 """Supply current of each block at tt, read from every device that returns current to VSS."""
 
 import argparse
+import csv
 import sys
 
 import numpy as np
@@ -9,6 +10,7 @@ from . import eye, netlist, spice, timing
 
 STOP = 4e-9
 START = 2e-9
+TABLE = spice.ROOT / "build/currents/currents.csv"
 
 
 def sinks():
@@ -66,6 +68,14 @@ def main():
     print(f"{'sum':10s} {added * 1e3:7.3f} {added * vdd * 1e3:7.2f}")
     print(f"{'supply':10s} {total * 1e3:7.3f} {total * vdd * 1e3:7.2f}")
     print(f"unaccounted_ua = {(total - added) * 1e6:.1f}")
+
+    # write the table for the datasheet
+    TABLE.parent.mkdir(parents=True, exist_ok=True)
+    with open(TABLE, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["block", "mA", "corner"])
+        table.writerows([name, f"{current * 1e3:.4f}", args.corner] for name, current in [*blocks.items(), ("sum", added), ("supply", total)])
+    print(f"wrote {TABLE.relative_to(spice.ROOT)}")
     return 0
 
 

@@ -14,6 +14,9 @@ DATA_SWING = 0.25
 
 LATCHES = ("q1", "q2", "q3", "q4", "q5")
 
+# SW2..SW0 = 100
+SWING_MID = 4
+
 
 class Setting:
     """Where a command bench runs, from signoff's environment."""
@@ -42,8 +45,10 @@ class Setting:
         return spice.run(deck, self.folder, name)
 
 
-def pins(code, data0, data1, clock_high=False):
+def pins(code, data0, data1, clock_high=False, swing=SWING_MID):
     """Supplies, reference current, static codes and held inputs, as SPICE lines."""
+    if not 0 <= swing < 8 or int(swing) != swing:
+        raise spice.SimulationError(f"swing code {swing} is outside 0 to 7")
     bits = [(code >> index) & 1 for index in range(5)]
     lines = [
         "vvdd vdd 0 {vdd}",
@@ -55,9 +60,7 @@ def pins(code, data0, data1, clock_high=False):
         # hold them) bring both to the bias tree's own point, and leave a converging sample
         # where it was (sample 46 alike to 1e-10 V).
         ".nodeset v(iref)=0.8 v(xdut.vbn)=0.42 v(xdut.vbns)=0.57",
-        "vsw0 sw0 0 0",
-        "vsw1 sw1 0 0",
-        "vsw2 sw2 0 {vdd}",
+        *(f"vsw{index} sw{index} 0 {{vdd}}" if (swing >> index) & 1 else f"vsw{index} sw{index} 0 0" for index in range(3)),
         *(f"vt{index} t{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits)),
         f"vckp ckp 0 {{vdd-{0 if clock_high else DATA_SWING}}}",
         f"vckn ckn 0 {{vdd-{DATA_SWING if clock_high else 0}}}",
@@ -95,8 +98,8 @@ def forced(data0, data1):
     return "\n".join(lines) + "\n" + DIVIDER_PHASE.read_text()
 
 
-def held_offset(setting, code, vdd, temp, name):
-    """Mean of the differential output with both streams held at one and at zero.
+def held_levels(setting, code, vdd, temp, name, swing=SWING_MID):
+    """Differential output with both streams held at one, then at zero.
 
     ngspice's .op returns the divider's metastable point whatever .nodeset asks for, and with M at
     zero the latch clocks sit between their levels. So each operating point is the end of a short
@@ -112,8 +115,9 @@ def held_offset(setting, code, vdd, temp, name):
             plus, minus = nodes.split(",")
             lines += [f"let {label}_wave = v({plus})-v({minus})", f"meas tran {label} find {label}_wave at={HOLD:g}",
                       f"meas tran {label}_early find {label}_wave at={HOLD - 0.2e-9:g}"]
-        body = pins(code, value, value, clock_high=True) + forced(value, value) + ".option method=gear reltol=1e-4\n" + "\n".join(lines) + "\n.endc\n"
-        found = spice.values(setting.run(body, vdd, temp, f"{name}_code{code}_data{value}"))
+        body = pins(code, value, value, clock_high=True, swing=swing) + forced(value, value) + ".option method=gear reltol=1e-4\n" + "\n".join(lines) + "\n.endc\n"
+        label = f"{name}_code{code}_data{value}" if swing == SWING_MID else f"{name}_code{code}_sw{swing}_data{value}"
+        found = spice.values(setting.run(body, vdd, temp, label))
         for latch in LATCHES:
             state = found.get(latch)
             if state is None or (state > 0) != bool(value) or abs(state) < RAIL_FRACTION * SWING_NOMINAL * 0.79:
@@ -125,4 +129,10 @@ def held_offset(setting, code, vdd, temp, name):
         levels.append(found["out"])
     if not (levels[0] > 0 > levels[1]):
         raise spice.SimulationError(f"the held output does not follow the data at code {code}: {levels}")
-    return (levels[0] + levels[1]) / 2
+    return levels[0], levels[1]
+
+
+def held_offset(setting, code, vdd, temp, name):
+    """Mean of the differential output with both streams held at one and at zero."""
+    high, low = held_levels(setting, code, vdd, temp, name)
+    return (high + low) / 2
