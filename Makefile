@@ -11,7 +11,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/draw.py layout/rules.py layout/picture.py,$(wildcard layout/*.py)))
 SAMPLES ?= 10
 
-.PHONY: all sources layout extract layout-pictures sim corners crossings currents mc trim test check coil headroom timing div2-rate powerup pending eye-plots \
+.PHONY: all sources layout extract layout-pictures sim corners crossings currents mc trim test check coil headroom timing div2-rate powerup pending \
 	eye-model trim-sweep swing-sweep noise datasheet
 
 all: sources
@@ -94,11 +94,6 @@ check:
 	$(MAKE) --no-print-directory layout extract
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
-
-# eye plots of the README, from the records of the last signoff run
-eye-plots:
-	$(PYTHON) -m bayside.plot_eye build/signoff/bayside_mux/spec/prbs/tt/prbs.txt doc/eye_tt.png --vdd 1.2 --title "tt, 1.2 V, 27 C"
-	$(PYTHON) -m bayside.plot_eye build/signoff/bayside_mux/spec/prbs/ss_hot/prbs.txt doc/eye_ss_hot.png --vdd 1.14 --title "ss_hot, 1.14 V, 100 C"
 
 # long model eyes at tt and the worst corner, from the model records of the last signoff run
 eye-model:

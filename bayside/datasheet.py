@@ -37,6 +37,8 @@ TRIM_TABLE = TRIM_RUN + "/spec/trim_sweep/{corner}/trim_sweep.csv"
 SWING_TABLE = f"{SWING_RUN}/spec/swing_sweep/{SWING_CORNER}/swing_sweep.csv"
 NOISE_TABLE = f"{NOISE_RUN}/spec/noise/{NOISE_CORNER}/noise.csv"
 CURRENT_TABLE = "build/currents/currents.csv"
+PENDING = "signoff/pending"
+EYE_ROWS = ("eye", "eye_model_long", "eye_model_corners", "eye_12g5")
 NOISE_FIGURES = ("noise_uv", "density_5g_nv", "band_low_hz", "band_high_hz", "rsil_noise_ratio", "rppd_noise_ratio")
 
 PINS = [
@@ -283,6 +285,22 @@ def read_currents(sources):
     return currents, corners.pop(), path
 
 
+def read_pending(sources):
+    """The open items, a key and its reason a line; a missing list fails, an empty one has nothing open."""
+    path = sources.path(PENDING)
+    if not path.is_file():
+        raise SourceError(path, "is missing")
+    items = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2:
+            raise SourceError(path, f"line {number} has a key and no reason")
+        items.append((fields[0], fields[1].strip()))
+    return items
+
+
 def read_areas(sources):
     found = {}
     for cell in DRAWN:
@@ -326,7 +344,8 @@ def draw_plots(folder, trim_found, swings, currents, corners_table):
     # plot the trim transfer
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
     for corner, (offsets, _, _) in trim_found.items():
-        axes.plot(list(offsets), list(offsets.values()), marker=".", linewidth=0.8, label=corner)
+        known = corners_table[corner]
+        axes.plot(list(offsets), list(offsets.values()), marker=".", linewidth=0.8, label=f"{known.process}, {known.passives} passives")
     axes.set_xlabel("trim code T")
     axes.set_ylabel("output offset (mV)")
     axes.set_title("offset at 1.2 V and 27 C")
@@ -385,7 +404,7 @@ def relative(path, sources):
 def compose(sources, found):
     """The datasheet's text."""
     rows, label, corners_table = found["rows"], found["label"], found["corners"]
-    eye_rows = {name: rows[name] for name in ("eye", "eye_model_long", "eye_model_typical")}
+    eye_rows = {name: rows[name] for name in EYE_ROWS}
     values_path = sources.path(f"{RUN}/spec/values.csv")
     report = found["report"]
     lines = [
@@ -442,14 +461,13 @@ def compose(sources, found):
     # eye, model beside transistors
     lines += ["## Eye", "",
               "The model's eye is given beside the transistors' at every corner. The transistor eye is measured over the PRBS7 "
-              "record of the prbs bench, the model's over PRBS15 and, at tt, also over the same PRBS7 record.", ""]
+              "record of the prbs bench, and the model's over the same PRBS7 record and over PRBS15.", ""]
     body = []
     for corner in dict.fromkeys(where for _, where in eye_rows["eye"].values):
         transistor = at_corner(eye_rows["eye"], corner, values_path)
         long = at_corner(eye_rows["eye_model_long"], corner, values_path)
-        short = [value for value, where in eye_rows["eye_model_typical"].values if where == corner]
-        body.append((corner, f"{transistor:.5g}", f"{short[0]:.5g}" if short else "", f"{short[0] / transistor:.3f}" if short else "",
-                     f"{long:.5g}", f"{long / transistor:.3f}"))
+        short = at_corner(eye_rows["eye_model_corners"], corner, values_path)
+        body.append((corner, f"{transistor:.5g}", f"{short:.5g}", f"{short / transistor:.3f}", f"{long:.5g}", f"{long / transistor:.3f}"))
     lines += [table(["Corner", "Transistors, PRBS7 (mV)", "Model, PRBS7 (mV)", "Ratio to transistors", "Model, PRBS15 (mV)", "Ratio to transistors"], body), ""]
     lines += [f"The pictures are drawn by `python3 -m bayside.plot_eye` from the prbs records of the sign-off run, at tt and at "
               f"{found['worst_eye']}, where the transistor eye is smallest ({label}).", ""]
@@ -507,6 +525,13 @@ def compose(sources, found):
     lines += [f"![Layout of {cell}](layout_{cell}.png)" for cell in found["areas"]]
     lines += [""]
 
+    # open items
+    pending = sources.path(PENDING)
+    lines += ["## Open items", "",
+              "What is not met or not built yet, as the project's list of open items gives it at this revision. CI prints the same "
+              "list after every sign-off run.", ""]
+    lines += [table(["Item", "Reason"], found["pending"]) if found["pending"] else "None.", ""]
+
     # sources
     sources_rows = [
         ("Specification, eye", f"`signoff run {CONFIG}`", f"{relative(values_path, sources)}", written(values_path)),
@@ -519,6 +544,7 @@ def compose(sources, found):
         ("Output swing", "`make swing-sweep`", f"{relative(found['swing'][1], sources)}", written(found["swing"][1])),
         ("Power by block", "`make currents`", f"{relative(found['currents'][2], sources)}", written(found["currents"][2])),
         ("Output noise", "`make noise`", f"{relative(found['noise'][1], sources)}", written(found["noise"][1])),
+        ("Open items", "the project's list", f"{relative(pending, sources)}", written(pending)),
     ]
     lines += ["## Sources", "", table(["Figures", "Run", "File", "Written"], sources_rows), ""]
     return "\n".join(lines)
@@ -530,7 +556,7 @@ def generate(sources):
     corners_table = read_corners(config, sources.config)
     print(f"reading {relative(sources.path(RUN), sources)}")
     rows = read_rows(sources, config)
-    if missing := [name for name in ("eye", "eye_model_long", "eye_model_typical", "eye_12g5") if name not in rows]:
+    if missing := [name for name in EYE_ROWS if name not in rows]:
         raise SourceError(sources.config, f"has no row {', '.join(missing)}")
     label, _ = netlist_label(sources.path(f"{RUN}/netlists"), config["cells"])
     report = read_json(sources.path(f"{RUN}/report.json"))
@@ -538,7 +564,8 @@ def generate(sources):
         raise SourceError(sources.path(f"{RUN}/report.json"), "lacks the verdict")
     print("reading the trim sweep, swing sweep, noise, currents and drawn cells")
     found = {"rows": rows, "label": label, "corners": corners_table, "report": report, "trim": read_trim(sources),
-             "swing": read_swing(sources), "noise": read_noise(sources), "currents": read_currents(sources), "areas": read_areas(sources)}
+             "swing": read_swing(sources), "noise": read_noise(sources), "currents": read_currents(sources), "areas": read_areas(sources),
+             "pending": read_pending(sources)}
     for corner in [*TRIM_CORNERS, found["currents"][1]]:
         if corner not in corners_table:
             raise SourceError(sources.config, f"has no corner {corner}")

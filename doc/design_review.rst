@@ -4,7 +4,11 @@ Design review
 The plan was read against the specification before any circuit was drawn, by
 reviewers who had no part in it and who worked concrete cases by hand. A second
 reading of the plan added three cases (S1 to S3). The plan for closing the
-corners and drawing the core was read the same way, which added D0 to D6. Each
+corners and drawing the core was read the same way, which added D0 to D6. At
+the review of the drawn core the divider's hold deck was run at crossings that
+its row does not list (H1), and the revised plan for the divider at 100 C, the
+model, the faults, the datasheet and CI was then read by one reviewer, by
+reading and arithmetic only (E1 to E5). Each
 finding below names the run that covers it. A run that belongs to later work is
 marked as such.
 
@@ -86,8 +90,11 @@ marked as such.
      - serious
      - Circuit faults go in cells that stay schematic. The CI wall time is
        measured and recorded.
-     - The faults are later work and are listed as open. The CI wall time
-       is given in the README.
+     - ``signoff run signoff/bayside_mux.toml`` reruns the whole
+       configuration with each fault: a master cross-pair gate in div2 (the
+       ``div2_hold`` row reads -3.86 mV at ff_cold) and a narrow bias leg
+       (the model's long eye reads 105.0 mV at ss_bcs_cold), both in cells
+       that stay schematic. The CI wall time is given in the README.
    * - S1
      - div2 has no reset and no divided clock leaves the macro, so a user
        cannot align the data to the phase that a power-up gives.
@@ -171,3 +178,67 @@ marked as such.
        layout fault rebuilds the layout.
      - ``tests/test_rules.py`` (a legal short run and a long illegal one);
        ``signoff run signoff/dac.toml --only faults``.
+   * - H1
+     - The static divider loses its state with the clock stopped or held low
+       at 100 C at crossings that its hold row does not list: -89.7 mV at ff
+       with wcs passives and 1.26 V, -30.8 mV at tt and 1.2 V; ss with bcs
+       passives at 0 C reads 150.5 mV against 150.
+     - serious
+     - The hold holds in all four cases at every corner and crossing; the
+       crossings where it failed become corners of the row.
+     - Later work: the divider is not mended yet, and the failing cases are
+       listed as open with their figures (``div2-hold-100c``). The row runs
+       at tt, ss_hot, ss_cold and ff_cold in every ``signoff run``.
+   * - E1
+     - The hold repair aimed at ss_hot, which holds, while ff with wcs
+       passives at 100 C shares its clock low level and fails; the master's
+       off clock device sits 57 to 125 mV above its threshold with the clock
+       held low.
+     - serious
+     - Levers sized at the ff cases at 100 C; the static hold outranks
+       12.5 GHz division at ss_hot; if three attempts fail, the clock is
+       documented as stopped high.
+     - Later work, with H1.
+   * - E2
+     - A model of ideal retiming cannot see the clock, and the tt comparison
+       cannot catch a model that is too good, because the tt eye is within
+       6% of its ceiling.
+     - serious
+     - The selector's select input is M with the swing and edge that the
+       block run measures at the row's own rate, the latches' delays are
+       measured at that rate, and the 12.5 Gb/s eye reads 0 where the block
+       run does not divide or retime. The model's PRBS7 eye is printed at
+       every corner beside the transistors'.
+     - The ``model`` bench in every ``signoff run``: the rows
+       ``eye_model_corners`` and ``eye`` give the ratio at every corner
+       (0.943 at ss_bcs_cold, 1.029 at ss_hot, in the run that the README
+       names), and ``eye_12g5`` reads 0 at ss_hot, where the latches do not
+       retime 12.5 GHz. The transistor prbs bench at 12.5 Gb/s as a make
+       target is later work.
+   * - E3
+     - A layout fault whose build step runs its own check is counted as no
+       catch.
+     - serious
+     - A fault's build step never contains the check that it names.
+     - ``signoff run signoff/dac.toml``: the layout fault is built by
+       ``make layout`` and caught by ``lvs``.
+   * - E4
+     - The CI budget did not count the hold runs, the phase runs, the model
+       at every corner and the fault reruns.
+     - moderate
+     - The model bench is kept short (60 to 75 s a corner), and the CI time
+       with the model and faults in is measured.
+     - The clean-clone CI time in the README.
+   * - E5
+     - Three datasheet plots had no source: the trim bench prints about 8
+       codes at each corner's own supply, SW is held at mid-scale in every
+       bench, power by block is not in the sign-off values, and the eye
+       plots were labelled extracted while four cells are schematics.
+     - moderate
+     - Each plot has a recorded run of its own: a 32-code sweep at 1.2 V and
+       27 C, an 8-code SW sweep and ``make currents``; figures of the macro
+       are labelled "schematic, with sel2, drv and dac extracted"; ``make
+       datasheet`` fails on a missing source.
+     - ``make trim-sweep``, ``make swing-sweep``, ``make noise``, ``make
+       currents`` and ``make datasheet``; ``tests/test_datasheet.py``, where
+       a missing value, a missing source and a garbled table each fail.

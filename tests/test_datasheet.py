@@ -47,6 +47,7 @@ def build_tree(tmp_path):
     place("datasheet_swing.csv", root / datasheet.SWING_TABLE)
     place("datasheet_noise.csv", root / datasheet.NOISE_TABLE)
     place("datasheet_currents.csv", root / datasheet.CURRENT_TABLE)
+    place("datasheet_pending", root / datasheet.PENDING)
     write_record(run / "spec/prbs/tt/prbs.txt", 0.2)
     write_record(run / f"spec/prbs/{WORST_EYE}/prbs.txt", 0.14)
 
@@ -88,7 +89,12 @@ def test_complete_sources_give_the_expected_figures(tree):
 
     # check the model beside the transistors
     assert "| tt | 425.89 | 410 | 0.963 | 402 | 0.944 |" in text
-    assert "| ss_hot | 281.5 |  |  | 263 | 0.934 |" in text
+    assert "| ss_hot | 281.5 | 265 | 0.941 | 263 | 0.934 |" in text
+    assert "| ff_cold | 498.25 | 468 | 0.939 | 471 | 0.945 |" in text
+
+    # check the open items
+    assert "| hold-hot | the divider loses its state at 100 C with the clock held low (-30.8 mV against 150) |" in text
+    assert "| eye-fast | the model's 12.5 Gb/s eye reads 0 at ss_hot |" in text
 
     # check the other sources
     assert "| tt (typ passives) | 1.775 | -27.51 | 0.8875 | 27.51 |" in text
@@ -104,7 +110,7 @@ def test_complete_sources_give_the_expected_figures(tree):
     assert not list(doc.glob(".datasheet.*"))
 
 
-@pytest.mark.parametrize("row, where", [("eye_model_long", "ss_hot"), ("power", "tt")])
+@pytest.mark.parametrize("row, where", [("eye_model_long", "ss_hot"), ("eye_model_corners", "ff_cold"), ("power", "tt")])
 def test_a_missing_value_fails(tree, row, where, capsys):
     values = tree / datasheet.RUN / "spec/values.csv"
     lines = values.read_text().split("\n")
@@ -142,6 +148,31 @@ def test_a_missing_source_fails(tree, missing, capsys):
     assert status == 1
     assert Path(missing).parent.name in capsys.readouterr().err
     assert not (doc / "datasheet.md").exists()
+
+
+def test_a_missing_list_of_open_items_fails(tree, capsys):
+    (tree / datasheet.PENDING).unlink()
+    status, doc = generate(tree)
+    assert status == 1
+    assert "pending" in capsys.readouterr().err
+    assert not (doc / "datasheet.md").exists()
+
+
+def test_an_open_item_without_a_reason_fails(tree, capsys):
+    with open(tree / datasheet.PENDING, "a") as stream:
+        stream.write("lonely-key\n")
+    status, doc = generate(tree)
+    assert status == 1
+    assert "line 4 has a key and no reason" in capsys.readouterr().err
+    assert not (doc / "datasheet.md").exists()
+
+
+def test_an_empty_list_of_open_items_says_none(tree):
+    (tree / datasheet.PENDING).write_text("# Open items of a test tree.\n")
+    status, doc = generate(tree)
+    assert status == 0
+    assert "## Open items\n\nWhat is not met" in (doc / "datasheet.md").read_text()
+    assert "\nNone.\n" in (doc / "datasheet.md").read_text()
 
 
 def test_a_missing_layout_picture_fails(tree, capsys):

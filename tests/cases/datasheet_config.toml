@@ -93,6 +93,13 @@ stretch = true
 about = "Differential eye height at 10 Gb/s over the PRBS7 record, typical corner, model"
 
 [[spec]]
+name = "eye_model_corners"
+figure = "model.eye_mv"
+unit = "mV"
+stretch = true
+about = "Differential eye height at 10 Gb/s over the PRBS7 record at every corner, model"
+
+[[spec]]
 name = "eye_12g5"
 figure = "model.eye_12g5_mv"
 min = 150

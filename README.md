@@ -14,24 +14,51 @@ bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/bayside_mux.toml` of one `.ci/run` in a clean clone, at the specification's corners (tt at 1.2 V and 27 C, ss_hot at 1.14 V and 100 C with wcs passives, ss_cold at 1.14 V and 0 C with wcs passives, ff_cold at 1.26 V and 0 C with bcs passives) and at two crossings kept in CI: ss_bcs_cold (1.14 V, 0 C, ss devices with bcs passives) and ff_wcs_hot (1.26 V, 100 C, ff devices with wcs passives). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples.
+Every figure below comes from one `signoff run signoff/bayside_mux.toml --release` at 33102c8 on an 8-core machine, which printed SIGNOFF PASS (12 min 04 s wall, 80 minutes of processor time), at the specification's corners (tt at 1.2 V and 27 C, ss_hot at 1.14 V and 100 C with wcs passives, ss_cold at 1.14 V and 0 C with wcs passives, ff_cold at 1.26 V and 0 C with bcs passives) and at two crossings kept in CI: ss_bcs_cold (1.14 V, 0 C, ss devices with bcs passives) and ff_wcs_hot (1.26 V, 100 C, ff devices with wcs passives). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples. The model rows come from the real-number model, whose parameters that run fitted to block runs at each corner on the same netlists.
+
+signoff's own table and `spec/values.csv` label every row "schematic" (its table says "met on the schematic") whenever any cell of the run is a schematic, so they say the same for the rows that ran on the extracted selector, driver and DAC. The Source column below names the netlists that each row ran on.
 
 | Row of the specification | Limit | Result | Worst at | Source |
 | --- | --- | --- | --- | --- |
-| Bit errors over PRBS7 at 10 Gb/s | 0 | 0 at every corner | | extracted sel2, drv and dac |
-| Bit errors from both div2 start-up phases | 0 | 0 at tt, ss_hot and ff_cold | | extracted sel2, drv and dac |
-| Differential eye height at 10 Gb/s | at least 250 mV | 272.47 mV (tt 425.89) | ss_bcs_cold | extracted sel2, drv and dac |
-| 20 to 80% rise time | at most 40 ps | 35.79 ps | ss_hot | extracted sel2, drv and dac |
-| 20 to 80% fall time | at most 40 ps | 35.31 ps | ss_hot | extracted sel2, drv and dac |
-| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 47.87 mW | tt | extracted sel2, drv and dac |
-| Offset after trim, at the trim condition | at most 1 LSB | 0.50 LSB | | extracted sel2, drv and dac |
-| Trim range from mid-scale | at least 20 mV each way | 24.85 mV | | extracted sel2, drv and dac |
-| Trim reach beyond the untrimmed offset | at least 0 mV | 24.56 mV | | extracted sel2, drv and dac |
-| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 0.991 mV over 40 runs | | extracted sel2, drv and dac |
-| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 1.401 ps over 10 samples | | extracted sel2, drv and dac |
-| div2 holds M with the clock stopped or held, 100 ns (the project's own row) | at least 150 mV | 177.13 mV | ff_cold, clock stopped low | extracted sel2, drv and dac |
+| Bit errors over PRBS7 at 10 Gb/s | 0 | 0 at every corner | | schematic, with sel2, drv and dac extracted |
+| Bit errors from both div2 start-up phases, data timed from DCKP and DCKN | 0 | 0 at tt, ss_hot and ff_cold | | schematic, with sel2, drv and dac extracted |
+| Differential eye height at 10 Gb/s | at least 250 mV | 272.47 mV (tt 425.89) | ss_bcs_cold | schematic, with sel2, drv and dac extracted |
+| 20 to 80% rise time | at most 40 ps | 35.79 ps | ss_hot | schematic, with sel2, drv and dac extracted |
+| 20 to 80% fall time | at most 40 ps | 35.31 ps | ss_hot | schematic, with sel2, drv and dac extracted |
+| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 47.87 mW | tt | schematic, with sel2, drv and dac extracted |
+| Offset after trim, at the trim condition | at most 1 LSB | 0.50 LSB | ss_hot sample 8 | schematic, with sel2, drv and dac extracted |
+| Trim range from mid-scale | at least 20 mV each way | 24.85 mV | ff_cold sample 9 | schematic, with sel2, drv and dac extracted |
+| Trim reach beyond the untrimmed offset | at least 0 mV | 24.56 mV | ff_cold sample 6 | schematic, with sel2, drv and dac extracted |
+| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 0.991 mV over 40 runs | tt, 1.26 V, 100 C, sample 8 | schematic, with sel2, drv and dac extracted |
+| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 1.401 ps over 10 samples | tt sample 6 | schematic, with sel2, drv and dac extracted |
+| Eye over PRBS15 at 10 Gb/s, every corner | at least 250 mV | 255.56 mV (tt 394.36) | ss_bcs_cold | model |
+| Eye over PRBS7 at 10 Gb/s, tt | none (stretch) | 394.37 mV | tt | model |
+| Eye over PRBS7 at 12.5 Gb/s, every corner | at least 150 mV (stretch) | missed: 0 mV, the latches do not retime the rate there; 281.05 mV at the other corners' worst (ss_bcs_cold) | ss_hot | model |
+| Model against transistors, PRBS7 eye at tt (goal) | at most 15% (aim 5%) | 7.40%: 394.37 mV against 425.89 mV | tt | model and schematic, with sel2, drv and dac extracted |
+| div2 holds M with the clock stopped or held, 100 ns (the project's own row) | at least 150 mV | 177.13 mV | ff_cold, clock stopped low | schematic, with sel2, drv and dac extracted |
 
-The drawn cells' own configurations each print SIGNOFF PASS in that run:
+The model's PRBS7 eye at every corner (the stretch row eye_model_corners, which has no limit) beside the transistor eye of the same corner, from the same run:
+
+| Corner | Transistors, PRBS7 (mV) | Model, PRBS7 (mV) | Ratio | Model, PRBS15 (mV) | Ratio |
+| --- | --- | --- | --- | --- | --- |
+| tt | 425.89 | 394.37 | 0.926 | 394.36 | 0.926 |
+| ss_hot | 449.87 | 462.78 | 1.029 | 462.78 | 1.029 |
+| ss_cold | 405.94 | 375.15 | 0.924 | 375.15 | 0.924 |
+| ff_cold | 366.65 | 331.55 | 0.904 | 330.76 | 0.902 |
+| ss_bcs_cold | 272.47 | 256.95 | 0.943 | 255.56 | 0.938 |
+| ff_wcs_hot | 532.33 | 528.61 | 0.993 | 528.61 | 0.993 |
+
+The model is pessimistic by 1 to 10% at five corners and optimistic by 2.9% at ss_hot, where the selector's select edge is slowest. The agreement at tt is 7.40%, inside the 15% bound and short of the 5% aim, which stays open.
+
+The same run reran the whole configuration with each planted circuit fault, and each was caught:
+
+| Fault | Slip | Caught by | Figure with the fault |
+| --- | --- | --- | --- |
+| `div2_cross_pair_gate` | the gate of one device of div2's master cross pair typed as its own drain, so that it becomes a diode and the pair no longer regenerates | the div2 hold row | -3.86 mV at ff_cold with the clock held low (limit 150 mV) |
+| `bias_fixed_leg_width` | the fixed leg of the output stage's bias mirror (in the bias cell) typed 4.8 um wide for 48 um, so that the output tail carries 3.2 mA in place of 8.6 mA at tt | the model's long eye | 104.99 mV at ss_bcs_cold (limit 250 mV), under 250 mV at all six corners |
+| `dac_missing_rail_via` (layout, in `signoff/dac.toml`) | the Via2 that joins each row's drain track to its bit's rail left out of the layout script, so that the units' drains float | LVS of the drawn DAC | caught in `signoff run signoff/dac.toml` at the same revision |
+
+The drawn cells' own configurations each print SIGNOFF PASS at 33102c8:
 
 | Cell | Area | Own row | Worst on the extraction |
 | --- | --- | --- | --- |
@@ -39,35 +66,34 @@ The drawn cells' own configurations each print SIGNOFF PASS in that run:
 | drv | 8156.5 um2 | 20 to 80% output edge at SW = 111 into 50 ohm and 200 fF, at most 40 ps | 21.9 ps at ss_hot |
 | dac | 5784.1 um2 | smallest code step, at least 0.5 LSB | 0.995 LSB |
 
-Supply current by block at tt, from `make currents` (schematic cells, 4 ns of the prbs stimulus):
+The datasheet (`doc/datasheet.md`, generated by `make datasheet` from that run and from the runs of `make trim-sweep`, `make swing-sweep`, `make noise` and `make currents` at 33102c8) gives every row with its worst corner, the pin table, the trim transfer at all 32 codes at tt, ss and ff, the output swing at all 8 swing codes, power by block, an output noise estimate and the drawn cells. Its eye pictures at tt and ss_bcs_cold:
 
-| Block | mA |
-| --- | --- |
-| bias | 0.30 |
-| ckbuf_in | 5.02 |
-| ckbuf_lat | 2.89 |
-| ckbuf_dck | 0.88 |
-| div2 | 9.03 |
-| latches L1 to L5 | 5.42 |
-| sel2 | 1.85 |
-| drv | 13.43 |
-| dac | 1.12 |
-| sum | 39.93 |
-| supply | 39.91 |
+![Eye at tt](doc/eye_tt.png) ![Eye at ss_bcs_cold](doc/eye_ss_bcs_cold.png)
 
-![Eye at tt](doc/eye_tt.png) ![Eye at ss_hot](doc/eye_ss_hot.png)
+The model's PRBS15 eyes at tt and at ss_bcs_cold, drawn by `make eye-model` from the same run:
 
-The two eye plots are drawn by `make eye-plots` (`python3 -m bayside.plot_eye`, which needs matplotlib), folded on the select edges at the measured sampling phase. They come from the prbs records of the previous clean-clone run, before the static divider and the folded predriver loads, and have not been redrawn from the run above.
+![Model eye at tt](doc/eye_model_tt.png) ![Model eye at ss_bcs_cold](doc/eye_model_ss_bcs_cold.png)
 
 `make mc` runs the trim and dcd benches over 100 fixed-seed mismatch samples. Its run at 951ada5 (65 minutes on 8 cores, sel2, drv and dac extracted) met every row: offset after trim 0.563 LSB, trim range 24.36 mV, residual 1.138 mV (so also the 2 mV stretch), duty-cycle distortion 1.803 ps. Its table is in the design notes, under the plan checks, beside the first cut's, where the stretch residual missed once in 400 runs (2.04 mV).
 
-The loads of ckbuf, div2 and the latches are rppd, where the specification asks for rsil. Three recorded attempts with rsil broke the hold row at ff_cold or the eye at ss_hot, so that rule stays open (see the design notes, rsil loads in the clock path).
+The loads of ckbuf, div2 and the latches are rppd, where the specification asks for rsil. Three recorded attempts with rsil broke the hold row at ff_cold or the eye at ss_hot, so that rule stays open (see the design notes, rsil loads in the clock path). div2 loses its state with the clock stopped or held low at 100 C at crossings outside its row's corners (-89.7 mV at worst, at ff with wcs passives and 1.26 V); it holds with the clock stopped high there. Every open item is listed with its figures in `signoff/pending`, which CI prints.
 
-The model rows (eye over a long record, eye at 12.5 Gb/s, agreement with the transistors) have no model to run yet. Every open item is listed in `signoff/pending`.
+## The model
+
+`model/` holds the real-number SystemVerilog model, one module a block, which Verilator runs:
+
+- `div2.sv` and `retime.sv`: the divider's select M as a ramp of the swing and 20 to 80% edge measured at the row's own rate, and the latches as retiming with the clock-to-output delays measured at that rate;
+- `limiter.sv`: y = A tanh(G x / A), of measured small-signal gain G and saturated swing A, for the selector, the predriver and the output stage;
+- `peaked_load.sv`: the shunt-peaked load Z(s) = R (1 + sL/R) / (1 + sRC + s^2 LC), stepped at 0.25 ps by the bilinear transform;
+- `sel2.sv` and `drv.sv`: the selector and the driver from those, with the tail currents from the bias and the output offset of each trim code as a table.
+
+The command bench `model` (`bayside/model_bench.py`) runs the block simulations through signoff's header and netlists at the corner it is called for, so that sel2, drv and dac are their extractions, fits the parameters into its own run folder, builds the model once and measures its eye with the same eye code as the transistor benches: PRBS7 and PRBS15 at 10 Gb/s and PRBS7 at 12.5 Gb/s. Where the block run at 12.5 GHz does not divide, or its retimed data do not land on whole periods of M, the 12.5 Gb/s eye reads 0. It takes 60 to 75 s a corner.
+
+The macro has no logic: no logic bench, flow, slack row or logic fault is built, and the model is its only behavioural view.
 
 ## Getting started
 
-You need the `signoff` command (the project's sign-off tool, installed on the build machine), ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, GNU make and Python 3 with numpy and pytest.
+You need the `signoff` command (the project's sign-off tool, installed on the build machine), ngspice 45, Verilator 5 for the model, KLayout with the kit's PCells for the layouts, the IHP SG13G2 PDK under `PDK_ROOT`, GNU make and Python 3 with numpy, pytest and matplotlib.
 
 Run the whole macro at the typical corner:
 
@@ -120,7 +146,11 @@ The held operating points are read at the end of a 1.2 ns transient with every i
 | `make timing` | where each retimed D0' and D1' edge lands in the selector's half period, and the setup and hold of the first latches |
 | `make div2-rate` | whether div2 divides with its real loads at 2, 5, 10 and 12.5 GHz at tt, ss_hot, ss_cold and ff_cold |
 | `make powerup` | a supply ramp: when VBN and VBNS settle to 0.5%, and whether div2 then toggles |
-| `make eye-plots` | the README's eye plots, from the last signoff run's prbs records |
+| `make eye-model` | the model's PRBS15 eyes at tt and at the corner of the smallest model eye, from the last signoff run |
+| `make trim-sweep` | the offset at all 32 trim codes at 1.2 V and 27 C, at tt, ss and ff, for the datasheet |
+| `make swing-sweep` | the held output swing at all 8 swing codes at tt, for the datasheet |
+| `make noise` | the output noise estimate from `.noise` on the output path at tt, for the datasheet |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last signoff run and the four runs above; it fails on a missing or unreadable source |
 | `make layout` | draws every cell of `layout/` into `build/gds` and measures LU.b and the wide-metal spacings (`layout/rules.py`) |
 | `make extract` | LVS and extraction of every drawn cell by `signoff extract`, then the fingers merged for the macro's runs |
 | `make layout-pictures` | the layout pictures in `doc/` |
@@ -133,12 +163,14 @@ Block benches in `benches/blocks` run one block at a time, each with a copy or a
 | Path | Content |
 | --- | --- |
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `bayside_mux.sp` with the coils |
+| `model/` | the real-number SystemVerilog model, one module a block |
+| `layout/` | the layout scripts of sel2, drv and dac |
 | `models/coil.lib` | the coil model, series R solved for Q = 5.00 at 5 GHz |
 | `benches/` | the prbs deck, its generated PRBS7 sources and the block benches |
 | `bayside/` | eye measurement, trim search and the benches' Python drivers |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the design review and the design notes |
-| `tests/` | pytest cases, and the inputs that they read in `tests/cases` |
+| `doc/` | the datasheet (generated), the design review, the design notes and the plots |
+| `tests/` | pytest cases, the inputs that they read in `tests/cases`, and the planted faults in `tests/faults` |
 
 ## CI
 
