@@ -1,7 +1,6 @@
 """Supply current of each block at tt, read from every device that returns current to VSS."""
 
 import argparse
-import csv
 import sys
 
 import numpy as np
@@ -71,10 +70,8 @@ def main():
 
     # write the table for the datasheet
     TABLE.parent.mkdir(parents=True, exist_ok=True)
-    with open(TABLE, "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["block", "mA", "corner"])
-        table.writerows([name, f"{current * 1e3:.4f}", args.corner] for name, current in [*blocks.items(), ("sum", added), ("supply", total)])
+    spice.write_table(TABLE, ["block", "mA", "corner"],
+                      ([name, f"{current * 1e3:.4f}", args.corner] for name, current in [*blocks.items(), ("sum", added), ("supply", total)]))
     print(f"wrote {TABLE.relative_to(spice.ROOT)}")
     return 0
 

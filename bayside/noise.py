@@ -1,6 +1,5 @@
 """Output noise of the held output path."""
 
-import csv
 import math
 import sys
 
@@ -137,10 +136,7 @@ def main():
         return 1
 
     # write the figures beside the run
-    with open(setting.folder / TABLE, "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["figure", "value"])
-        table.writerows([name, f"{value:.6g}"] for name, value in figures.items())
+    spice.write_table(setting.folder / TABLE, ["figure", "value"], ([name, f"{value:.6g}"] for name, value in figures.items()))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,5 +1,6 @@
 """ngspice runs at a named corner for the project's own benches."""
 
+import csv
 import os
 import re
 import subprocess
@@ -74,3 +75,11 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 def values(log):
     """{name: last value} of the lines 'name = number' in a log."""
     return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def write_table(path, header, rows):
+    """A CSV table beside a run: its header, then one line a row."""
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(header)
+        table.writerows(rows)

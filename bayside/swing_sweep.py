@@ -1,6 +1,5 @@
 """Output swing at every swing code."""
 
-import csv
 import sys
 import time
 
@@ -30,10 +29,7 @@ def main():
         return 1
 
     # write the table beside the run
-    with open(setting.folder / TABLE, "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["code", "swing_mv"])
-        table.writerows([code, f"{value * 1e3:.6g}"] for code, value in found.items())
+    spice.write_table(setting.folder / TABLE, ["code", "swing_mv"], ([code, f"{value * 1e3:.6g}"] for code, value in found.items()))
 
     for code, value in found.items():
         print(f"swing_code_{code}_mv = {value * 1e3:.6g}")

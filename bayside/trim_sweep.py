@@ -1,6 +1,5 @@
 """Trim transfer at the trim condition."""
 
-import csv
 import sys
 import time
 
@@ -33,10 +32,7 @@ def main():
         return 1
 
     # write the table beside the run
-    with open(setting.folder / TABLE, "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["code", "offset_mv"])
-        table.writerows([code, f"{value * 1e3:.6g}"] for code, value in found.items())
+    spice.write_table(setting.folder / TABLE, ["code", "offset_mv"], ([code, f"{value * 1e3:.6g}"] for code, value in found.items()))
 
     for code, value in found.items():
         print(f"offset_code_{code}_mv = {value * 1e3:.6g}")

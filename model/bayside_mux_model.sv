@@ -184,59 +184,51 @@ module bayside_mux_model;
     return found;
   endfunction
 
-  task automatic read_parameters(input string path);
-    int file, count, line_number;
+  // the words of each line that holds any, with its line number
+  task automatic read_lines(input string path, input string what, output word_list lines[$], output int numbers[$]);
+    int file, line_number;
     string line;
     word_list words;
 
     file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "cannot open the parameter file %s", path);
-    count = 0;
+    if (file == 0) $fatal(1, "cannot open the %s file %s", what, path);
     line_number = 0;
     while ($fgets(line, file) > 0) begin
       line_number++;
       words = split(line);
       if (words.size() == 0) continue;
-      if (count == names.size()) $fatal(1, "%s: line %0d follows offset_31, the last parameter", path, line_number);
-      if (words.size() != 3 || words[1] != "=") $fatal(1, "%s: line %0d is not 'name = value'", path, line_number);
-      if (words[0] != names[count]) $fatal(1, "%s: %s found where %s belongs", path, words[0], names[count]);
-      value[words[0]] = number(words[2], {path, ": ", words[0]});
-      count++;
+      lines.push_back(words);
+      numbers.push_back(line_number);
     end
     $fclose(file);
-    if (count < names.size()) $fatal(1, "%s: ends before %s", path, names[count]);
+  endtask
+
+  task automatic read_parameters(input string path);
+    word_list lines[$];
+    int numbers[$];
+
+    read_lines(path, "parameter", lines, numbers);
+    foreach (lines[index]) begin
+      if (index == names.size()) $fatal(1, "%s: line %0d follows offset_31, the last parameter", path, numbers[index]);
+      if (lines[index].size() != 3 || lines[index][1] != "=")
+        $fatal(1, "%s: line %0d is not 'name = value'", path, numbers[index]);
+      if (lines[index][0] != names[index]) $fatal(1, "%s: %s found where %s belongs", path, lines[index][0], names[index]);
+      value[lines[index][0]] = number(lines[index][2], {path, ": ", lines[index][0]});
+    end
+    if (lines.size() < names.size()) $fatal(1, "%s: ends before %s", path, names[lines.size()]);
   endtask
 
   task automatic read_bits(input string path);
-    int file, count, line_number;
-    string line;
-    word_list words;
+    word_list lines[$];
+    int numbers[$];
 
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "cannot open the bits file %s", path);
-    count = 0;
-    line_number = 0;
-    while ($fgets(line, file) > 0) begin
-      line_number++;
-      words = split(line);
-      if (words.size() == 0) continue;
-      if (words.size() != 1 || (words[0] != "0" && words[0] != "1"))
-        $fatal(1, "%s: line %0d is not one bit", path, line_number);
-      count++;
-    end
-    if (count < 2) $fatal(1, "%s: holds %0d bits, fewer than two", path, count);
-
-    // read again into an array of the right size
-    bits = new[count];
-    void'($rewind(file));
-    count = 0;
-    while ($fgets(line, file) > 0) begin
-      words = split(line);
-      if (words.size() == 0) continue;
-      bits[count] = words[0] == "1";
-      count++;
-    end
-    $fclose(file);
+    read_lines(path, "bits", lines, numbers);
+    foreach (lines[index])
+      if (lines[index].size() != 1 || (lines[index][0] != "0" && lines[index][0] != "1"))
+        $fatal(1, "%s: line %0d is not one bit", path, numbers[index]);
+    if (lines.size() < 2) $fatal(1, "%s: holds %0d bits, fewer than two", path, lines.size());
+    bits = new[lines.size()];
+    foreach (lines[index]) bits[index] = lines[index][0] == "1";
   endtask
 
   task automatic require(input bit condition, input string rule);
