@@ -174,6 +174,6 @@ Block benches in `benches/blocks` run one block at a time, each with a copy or a
 
 ## CI
 
-`.ci/run` installs the Python packages and any missing Debian tools, then runs `make check`. It expects `signoff`, ngspice and the PDK from the build machine's image.
+`.ci/run` installs the Python packages and any missing Debian tools, then runs `make check`. It expects `signoff`, ngspice, KLayout, Verilator and the PDK from the build machine's image, and stops with a message when one is missing.
 
-A `.ci/run` in a clean clone with an empty HOME at aef2b9f, with sel2, drv and dac drawn and simulated as their merged extractions, took 15 min 55 s on an 8-core machine and 112 minutes of processor time (6654 s user, 75 s system, from `/usr/bin/time -v`), with the machine otherwise idle. That run gave eye 272.47 mV (worst, ss_bcs_cold), eye at tt 425.89 mV and 532.33 mV at ff_wcs_hot, rise 35.79 ps and fall 35.31 ps (ss_hot), power 47.87 mW at tt, 0 bit errors at every corner and from both divider phases, div2 hold 177.13 mV, offset after trim 0.50 LSB, trim range 24.85 mV, residual 0.991 mV and dcd 1.401 ps, on the extracted selector, driver and DAC with the clock path and latches as schematics.
+A `.ci/run` in a clean clone with an empty HOME at 7eaadfc, with the model bench at every corner and the two circuit faults rerun in, took 13 min 59.9 s on an 8-core machine and 84.7 minutes of processor time (4960 s user, 123 s system, from `/usr/bin/time -v`), with the machine otherwise idle. Every configuration printed SIGNOFF PASS, and its `spec/values.csv` for the macro is the same, value for value, as that of the release run at 33102c8 that the results above quote. The run before it, at aef2b9f without the model and the faults, took 15 min 55 s and 112 minutes of processor time.
