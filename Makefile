@@ -6,6 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_low_cold,ff_low_hot,ff_wcs_cold,ff_wcs_hot,tt_low_cold
 BLOCK_BENCHES := ckbuf_step latch_step sel2_step drv_step dac_step
+# the project's own benches, whose rows are judged at every crossing too
+OWN_BENCHES := div2_hold phases model
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/draw.py layout/rules.py layout/picture.py,$(wildcard layout/*.py)))
@@ -47,9 +49,10 @@ corners: sources
 	$(SIGNOFF) sim $(CONFIG) prbs --corner tt,ss_hot,ss_cold,ff_cold
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss_hot,ff_cold
 
-# the prbs bench and each block's shortest bench at the crossings, then where the retimed edges land
-crossings: sources
-	-$(SIGNOFF) sim $(CROSSINGS) prbs $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings
+# the prbs bench, each block's shortest bench and the project's own benches at the crossings,
+# then where the retimed edges land
+crossings: sources extract
+	-$(SIGNOFF) sim $(CROSSINGS) prbs $(BLOCK_BENCHES) $(OWN_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings
 	$(PYTHON) -m bayside.timing --corners $(CROSSING_CORNERS)
 
 currents:

@@ -291,12 +291,12 @@ def read_pending(sources):
     if not path.is_file():
         raise SourceError(path, "is missing")
     items = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         fields = line.split(None, 1)
         if len(fields) < 2:
-            raise SourceError(path, f"line {number} has a key and no reason")
+            raise SourceError(path, f"line {line_number} has a key and no reason")
         items.append((fields[0], fields[1].strip()))
     return items
 

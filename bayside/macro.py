@@ -45,11 +45,16 @@ class Setting:
         return spice.run(deck, self.folder, name)
 
 
-def pins(code, data0, data1, clock_high=False, swing=SWING_MID):
-    """Supplies, reference current, static codes and held inputs, as SPICE lines."""
+def code_sources(code, swing=SWING_MID):
+    """The static swing and trim codes as sources, each bit at VDD or 0."""
     if not 0 <= swing < 8 or int(swing) != swing:
         raise spice.SimulationError(f"swing code {swing} is outside 0 to 7")
-    bits = [(code >> index) & 1 for index in range(5)]
+    return [*(f"vsw{index} sw{index} 0 {'{vdd}' if (swing >> index) & 1 else 0}" for index in range(3)),
+            *(f"vt{index} t{index} 0 {'{vdd}' if (code >> index) & 1 else 0}" for index in range(5))]
+
+
+def pins(code, data0, data1, clock_high=False, swing=SWING_MID):
+    """Supplies, reference current, static codes and held inputs, as SPICE lines."""
     lines = [
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
@@ -60,8 +65,7 @@ def pins(code, data0, data1, clock_high=False, swing=SWING_MID):
         # hold them) bring both to the bias tree's own point, and leave a converging sample
         # where it was (sample 46 alike to 1e-10 V).
         ".nodeset v(iref)=0.8 v(xdut.vbn)=0.42 v(xdut.vbns)=0.57",
-        *(f"vsw{index} sw{index} 0 {{vdd}}" if (swing >> index) & 1 else f"vsw{index} sw{index} 0 0" for index in range(3)),
-        *(f"vt{index} t{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits)),
+        *code_sources(code, swing),
         f"vckp ckp 0 {{vdd-{0 if clock_high else DATA_SWING}}}",
         f"vckn ckn 0 {{vdd-{DATA_SWING if clock_high else 0}}}",
     ]

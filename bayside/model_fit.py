@@ -8,6 +8,9 @@ from .eye import MeasureError, crossings
 
 STEP = 0.25e-12
 DIVIDE_SWING = 0.1
+# A fit that misses its record by more than this share of the stage's swing, rms, fails the run.
+# The release run's worst was 3.5%, the output stage's load at tt.
+FIT_RMS = 0.05
 
 
 class FitError(MeasureError):
@@ -273,7 +276,7 @@ def limiter_fit(x, y):
     if not abs(amplitude) > 0:
         raise FitError("the transfer curve is flat")
     rms = float(np.sqrt(np.mean(error ** 2)))
-    if rms > 0.05 * abs(amplitude):
+    if rms > FIT_RMS * abs(amplitude):
         raise FitError(f"the transfer curve is no limiter: {rms * 1e3:.2f} mV rms off a {abs(amplitude) * 1e3:.1f} mV swing")
     return {"gain": float(amplitude * math.exp(point[0])), "swing": float(abs(amplitude)),
             "x0": float(point[1]), "y0": float(offset), "rms": rms}
@@ -369,5 +372,7 @@ def load_fit(time, stage_input, stage_output, gain, swing, start, stop, weight=1
     point, cost = refine(residual, best[0], [1e-5] * 3)
     tz, rc, lc = np.exp(point)
     offset = float(np.mean(target - biquad(drive, tz, rc, lc, step)))
-    return {"tz": float(tz), "rc": float(rc), "lc": float(lc), "offset": offset,
-            "rms": math.sqrt(cost / len(grid))}
+    rms = math.sqrt(cost / len(grid))
+    if rms > FIT_RMS * swing:
+        raise FitError(f"the stage's step is no peaked load: {rms * 1e3:.2f} mV rms off a {swing * 1e3:.1f} mV swing")
+    return {"tz": float(tz), "rc": float(rc), "lc": float(lc), "offset": offset, "rms": rms}

@@ -7,10 +7,10 @@ import sys
 
 import numpy as np
 
-from . import eye, macro, model_fit, prbs, spice
+from . import eye, macro, model_fit, model_sim, prbs, spice, trim
 
-CODE = 16
-CODES = 32
+CODE = trim.MID
+CODES = trim.CODES
 SWING = macro.DATA_SWING
 EDGE = prbs.EDGE
 # prbs.sp launches its data 245 ps after the pattern's own bit edges at 10 GHz
@@ -32,12 +32,7 @@ STEP_STOP = 2e-9
 FIT_START = 100e-12
 SWEEP_POINTS = 241
 
-NAMES = ["rate_hz", "tck0", "divides", "m_swing", "m_edge", "m_delay", "d0_landing", "d1_landing",
-         "data_swing", "data_edge",
-         "sel_i", "sel_r", "sel_gain", "sel_select_gain", "sel_tz", "sel_rc", "sel_lc",
-         "pre_i", "pre_r", "pre_gain", "pre_tz", "pre_rc", "pre_lc",
-         "out_i", "out_r", "out_gain", "out_tz", "out_rc", "out_lc",
-         "trim_code", *(f"offset_{code}" for code in range(CODES))]
+NAMES = list(model_sim.PARAMETERS)
 
 # nets of sel2 and drv at the top level, whose coils and route loads the chain run copies
 CHAIN_NETS = {"sop", "son", "outp", "outn", "lsop", "lson", "lpdp", "lpdn", "loutp", "loutn"}
@@ -45,18 +40,14 @@ COILS = {"lsop", "lson", "lpdp", "lpdn", "loutp", "loutn"}
 
 
 def supplies(code, prefix=""):
-    """Supply, reference, bias setting SW = 100 and the trim code."""
-    bits = [(code >> index) & 1 for index in range(5)]
+    """Supply, reference, the swing code at mid-scale and the trim code."""
     return [
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
         "vdata vdata 0 {vdd}",
         "iref vdd iref 100u",
         f".nodeset v(iref)=0.8 v({prefix}vbn)=0.42 v({prefix}vbns)=0.57",
-        "vsw0 sw0 0 0",
-        "vsw1 sw1 0 0",
-        "vsw2 sw2 0 {vdd}",
-        *(f"vt{index} t{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits)),
+        *macro.code_sources(code),
     ]
 
 

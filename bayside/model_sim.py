@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+from . import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ROOT / "model"
 TOP = "bayside_mux_model"
 MODEL_STEP = 0.25e-12
-TRIM_CODES = 32
 
 PARAMETERS = (
     "rate_hz", "tck0", "divides", "m_swing", "m_edge", "m_delay", "d0_landing", "d1_landing",
@@ -20,7 +21,7 @@ PARAMETERS = (
     "pre_i", "pre_r", "pre_gain", "pre_tz", "pre_rc", "pre_lc",
     "out_i", "out_r", "out_gain", "out_tz", "out_rc", "out_lc",
     "trim_code",
-) + tuple(f"offset_{code}" for code in range(TRIM_CODES))
+) + tuple(f"offset_{code}" for code in range(trim.CODES))
 
 PARAMS_FILE = "params.txt"
 BITS_FILE = "bits.txt"

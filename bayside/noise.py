@@ -58,8 +58,7 @@ def held_inputs():
     high, low = "{vdd}", f"{{vdd-{macro.SWING_NOMINAL}}}"
     select_high, select_low = f"{{vdd-{SELECT_SHIFT}}}", f"{{vdd-{SELECT_SHIFT + macro.SWING_NOMINAL}}}"
     lines = ["vvdd VDD 0 {vdd}", "vvss VSS 0 0", "iref VDD IREF 100u"]
-    lines += [f"vsw{index} SW{index} 0 {'{vdd}' if (macro.SWING_MID >> index) & 1 else 0}" for index in range(3)]
-    lines += [f"vt{index} T{index} 0 {'{vdd}' if (trim.MID >> index) & 1 else 0}" for index in range(5)]
+    lines += macro.code_sources(trim.MID)
     # The noise source must carry an AC value, though only the output noise is read.
     lines += [f"vq2p Q2P 0 {high} ac 1", f"vq2n Q2N 0 {low}", f"vq5p Q5P 0 {low}", f"vq5n Q5N 0 {high}"]
     lines += [f"vmp MP 0 {select_low}", f"vmn MN 0 {select_high}"]

@@ -26,7 +26,7 @@ module div2 (
 
     value = unfinished % 2 == 0 ? -swing : swing;
     for (int index = unfinished; now - crossing(index) >= -width / 2.0; index++)
-      value += (index % 2 == 0 ? 2.0 : -2.0) * swing * ramp_pkg::ramp(now - crossing(index), width);
+      value += (index % 2 == 0 ? 2.0 : -2.0) * swing * shapes_pkg::ramp(now - crossing(index), width);
     return value;
   endfunction
 

@@ -9,12 +9,6 @@ module limiter (
 );
   real swing;
 
-  // Take tanh through exp, which halves the model's stepping time against $tanh and differs from it
-  // by less than 1e-15.
-  function automatic real tanh(input real u);
-    return 1.0 - 2.0 / ($exp(2.0 * u) + 1.0);
-  endfunction
-
   assign swing = current * resistance;
-  assign y = swing * tanh(gain * x / swing);
+  assign y = swing * shapes_pkg::tanh(gain * x / swing);
 endmodule

@@ -43,7 +43,7 @@ module retime (
     value = bit_level(2 * start - 2 + parity);
     for (int index = start; index <= last && now - first - index * period >= -width / 2.0; index++)
       value += (bit_level(2 * index + parity) - bit_level(2 * index - 2 + parity))
-          * ramp_pkg::ramp(now - first - index * period, width);
+          * shapes_pkg::ramp(now - first - index * period, width);
     return value;
   endfunction
 

@@ -18,12 +18,6 @@ module sel2 (
 );
   real limited_a, limited_b, share, mixed;
 
-  // Take tanh through exp, which halves the model's stepping time against $tanh and differs from it
-  // by less than 1e-15.
-  function automatic real tanh(input real u);
-    return 1.0 - 2.0 / ($exp(2.0 * u) + 1.0);
-  endfunction
-
   limiter limit_a (
       .current(current),
       .resistance(resistance),
@@ -41,7 +35,7 @@ module sel2 (
   );
 
   // weigh input A while M is negative
-  assign share = (1.0 - tanh(select_gain * m)) / 2.0;
+  assign share = (1.0 - shapes_pkg::tanh(select_gain * m)) / 2.0;
   assign mixed = share * limited_a + (1.0 - share) * limited_b;
 
   peaked_load load (

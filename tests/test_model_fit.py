@@ -74,6 +74,14 @@ def test_load_fit_refuses_a_flat_output():
         model_fit.load_fit(time, drive, np.full_like(time, 0.1), 2.0, 0.3, 100e-12, 1.45e-9)
 
 
+def test_load_fit_refuses_a_step_that_no_load_makes():
+    # the output rises with the first input edge and stays up through the second
+    time, drive, output = step_record(**TRUE)
+    output = np.where(time > 900e-12, output[np.searchsorted(time, 900e-12)], output)
+    with pytest.raises(model_fit.FitError, match="no peaked load"):
+        model_fit.load_fit(time, drive, output, 2.0, 0.3, 100e-12, 1.45e-9)
+
+
 # Limiter and select
 
 @pytest.mark.parametrize("gain", [1.7, -1.7])

@@ -31,7 +31,7 @@ def model(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def block_bench(tmp_path_factory):
-    sources = [ROOT / "model/limiter.sv", ROOT / "model/peaked_load.sv", ROOT / "tests/sv/block_bench.sv"]
+    sources = [ROOT / "model/shapes_pkg.sv", ROOT / "model/limiter.sv", ROOT / "model/peaked_load.sv", ROOT / "tests/sv/block_bench.sv"]
     return model_sim.verilate(tmp_path_factory.mktemp("block_bench"), "block_bench", sources)
 
 
