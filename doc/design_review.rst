@@ -186,9 +186,12 @@ marked as such.
      - serious
      - The hold holds in all four cases at every corner and crossing; the
        crossings where it failed become corners of the row.
-     - Later work: the divider is not mended yet, and the failing cases are
-       listed as open with their figures (``div2-hold-100c``). The row runs
-       at tt, ss_hot, ss_cold and ff_cold in every ``signoff run``.
+     - ``make crossings`` runs the hold deck at every crossing; its run at
+       a2d4e42 read -33.96, -75.89 and -89.75 mV at the three crossings at
+       100 C with the clock held low, and 150.46 mV at ss with bcs passives
+       at 0 C. The repair is later work, and the failing cases are listed as
+       open with their figures (``div2-hold-100c``). The row runs at tt,
+       ss_hot, ss_cold and ff_cold in every ``signoff run``.
    * - E1
      - The hold repair aimed at ss_hot, which holds, while ff with wcs
        passives at 100 C shares its clock low level and fails; the master's
@@ -226,7 +229,8 @@ marked as such.
      - The CI budget did not count the hold runs, the phase runs, the model
        at every corner and the fault reruns.
      - moderate
-     - The model bench is kept short (60 to 75 s a corner), and the CI time
+     - The model bench is kept short (81 to 95 s a corner in the release
+       run that the README names), and the CI time
        with the model and faults in is measured.
      - The clean-clone CI time in the README.
    * - E5

@@ -50,6 +50,20 @@ The model's PRBS7 eye at every corner (the stretch row eye_model_corners, which 
 
 The model is pessimistic by 1 to 10% at five corners and optimistic by 2.9% at ss_hot, where the selector's select edge is slowest. The agreement at tt is 7.40%, inside the 15% bound and short of the 5% aim, which stays open.
 
+The project's own rows are judged at the crossings too. `make crossings` runs its own benches (div2_hold, phases and model) beside the prbs and block benches; they were run alone at a2d4e42 by `signoff sim benches/crossings.toml div2_hold phases model --corner ss_bcs_cold,ss_bcs_hot,ff_low_cold,ff_low_hot,ff_wcs_cold,ff_wcs_hot,tt_low_cold -j 7` (8 min 30 s wall beside one model run at tt, sel2, drv and dac extracted). The prbs and block benches of `make crossings` were not rerun then. The phases eye is that bench's eye over its own record, with the data launched from DCKP and DCKN, so it is close to, not the same as, the prbs bench's eye.
+
+| Crossing | div2_hold, worst case (limit 150 mV) | serial_phases bit errors | phases eye, the lower phase (mV) | Model PRBS7 eye (mV) | Model PRBS15 eye (mV) | Model 12.5 Gb/s eye (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_bcs_cold (ss, bcs, 1.14 V, 0 C) | 150.46, held low | 0 | 274.90 | 256.95 | 255.56 | 281.05 |
+| ss_bcs_hot (ss, bcs, 1.14 V, 100 C) | missed: -33.96, held low | 0 | 348.55 | 370.16 | 370.15 | 382.23 |
+| ff_low_cold (ff, bcs, 1.14 V, 0 C) | 161.52, stopped low | 0 | 338.51 | 302.03 | 301.21 | 321.16 |
+| ff_low_hot (ff, bcs, 1.14 V, 100 C) | missed: -75.89, held low | 0 | 427.88 | 421.94 | 421.94 | 426.24 |
+| ff_wcs_cold (ff, wcs, 1.26 V, 0 C) | 351.66, stopped low | 0 | 472.39 | 449.62 | 449.60 | 435.73 |
+| ff_wcs_hot (ff, wcs, 1.26 V, 100 C) | missed: -89.75, held low | 0 | 534.36 | 528.61 | 528.61 | 517.45 |
+| tt_low_cold (tt, typical passives, 1.14 V, 0 C) | 263.40, stopped low | 0 | 383.32 | 339.01 | 338.99 | 350.45 |
+
+The divider's hold misses at the three crossings at 100 C with the clock stopped or held low, by the figures that the open item div2-hold-100c gives, and holds there with the clock stopped or held high (177.2 to 390.5 mV). The model's eye stays above 250 mV at every crossing; against the phases eye it reads 0.88 (tt_low_cold) to 1.06 (ss_bcs_hot).
+
 The same run reran the whole configuration with each planted circuit fault, and each was caught:
 
 | Fault | Slip | Caught by | Figure with the fault |
@@ -87,7 +101,7 @@ The loads of ckbuf, div2 and the latches are rppd, where the specification asks 
 - `peaked_load.sv`: the shunt-peaked load Z(s) = R (1 + sL/R) / (1 + sRC + s^2 LC), stepped at 0.25 ps by the bilinear transform;
 - `sel2.sv` and `drv.sv`: the selector and the driver from those, with the tail currents from the bias and the output offset of each trim code as a table.
 
-The command bench `model` (`bayside/model_bench.py`) runs the block simulations through signoff's header and netlists at the corner it is called for, so that sel2, drv and dac are their extractions, fits the parameters into its own run folder, builds the model once and measures its eye with the same eye code as the transistor benches: PRBS7 and PRBS15 at 10 Gb/s and PRBS7 at 12.5 Gb/s. Where the block run at 12.5 GHz does not divide, or its retimed data do not land on whole periods of M, the 12.5 Gb/s eye reads 0. It takes 60 to 75 s a corner.
+The command bench `model` (`bayside/model_bench.py`) runs the block simulations through signoff's header and netlists at the corner it is called for, so that sel2, drv and dac are their extractions, fits the parameters into its own run folder, builds the model once and measures its eye with the same eye code as the transistor benches: PRBS7 and PRBS15 at 10 Gb/s and PRBS7 at 12.5 Gb/s. Where the block run at 12.5 GHz does not divide, or its retimed data do not land on whole periods of M, the 12.5 Gb/s eye reads 0. In the release run at 33102c8 it took 81 to 95 s of wall time a corner, beside the other benches.
 
 The macro has no logic: no logic bench, flow, slack row or logic fault is built, and the model is its only behavioural view.
 
@@ -136,7 +150,7 @@ The held operating points are read at the end of a 1.2 ns transient with every i
 | --- | --- |
 | `make sim` | the prbs bench at tt: PRBS7 at 10 Gb/s, eye, bit errors, edges and power |
 | `make corners` | the prbs bench at the four corners and the trim bench at its three |
-| `make crossings` | the prbs bench and every block bench at the crossings of process, passives, supply and temperature, then `bayside.timing` there |
+| `make crossings` | the prbs bench, every block bench and the project's own benches (div2_hold, phases and model) at the crossings of process, passives, supply and temperature, then `bayside.timing` there |
 | `make currents` | the supply current of every block at tt, added up against the supply |
 | `make mc` | the trim and dcd benches over 100 fixed-seed mismatch samples |
 | `make trim` | the production trim of a sample set, written as a table of codes |
