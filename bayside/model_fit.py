@@ -8,9 +8,13 @@ from .eye import MeasureError, crossings
 
 STEP = 0.25e-12
 DIVIDE_SWING = 0.1
-# A fit that misses its record by more than this share of the stage's swing, rms, fails the run.
-# The release run's worst was 3.5%, the output stage's load at tt.
+# A limiter that misses its sweep by more than this share of its swing, rms, fails the run.
 FIT_RMS = 0.05
+# A load that misses its step by more than this share of the step's peak to peak, rms, fails the
+# run. The fits of the clean-clone CI run at fa0ca07 read 0.19 to 1.50%, and 0.15 to 1.52% with the
+# output tail starved by the bias fault, where the output stage's step is over three times its
+# limiter swing, because the stage no longer limits.
+LOAD_RMS = 0.025
 
 
 class FitError(MeasureError):
@@ -373,6 +377,6 @@ def load_fit(time, stage_input, stage_output, gain, swing, start, stop, weight=1
     tz, rc, lc = np.exp(point)
     offset = float(np.mean(target - biquad(drive, tz, rc, lc, step)))
     rms = math.sqrt(cost / len(grid))
-    if rms > FIT_RMS * swing:
-        raise FitError(f"the stage's step is no peaked load: {rms * 1e3:.2f} mV rms off a {swing * 1e3:.1f} mV swing")
+    if rms > LOAD_RMS * np.ptp(target):
+        raise FitError(f"the stage's step is no peaked load: {rms * 1e3:.2f} mV rms off a {np.ptp(target) * 1e3:.1f} mV step")
     return {"tz": float(tz), "rc": float(rc), "lc": float(lc), "offset": offset, "rms": rms}
