@@ -12,7 +12,7 @@ DIVIDE_SWING = 0.1
 FIT_RMS = 0.05
 # A load that misses its step by more than this share of the step's peak to peak, rms, fails the
 # run. The fits of the clean-clone CI run at fa0ca07 read 0.19 to 1.50%, and 0.15 to 1.52% with the
-# output tail starved by the bias fault, where the output stage's step is over three times its
+# output tail starved by the bias fault, where the output stage's step is 2.8 to 4.3 times its
 # limiter swing, because the stage no longer limits.
 LOAD_RMS = 0.025
 

@@ -6,7 +6,7 @@ A bound was added to the model's peaked-load fit: a fit that missed its step by 
 
 ## Cause
 
-With the fixed bias leg at a tenth of its width, the output tail carries about a third of its current and the output stage no longer limits. Its step is then set by the predriver's peaked swing passed on linearly, 242 to 340 mV peak to peak, over three times its limiter swing. Measured against the step that it fits, the fit missed by 1.4%, as good as in the normal runs (0.19 to 1.50%). The bound was normalised to the wrong quantity.
+With the fixed bias leg at a tenth of its width, the output tail carries about a third of its current and the output stage no longer limits. Its step is then set by the predriver's peaked swing passed on linearly, 242 to 340 mV peak to peak, 2.8 to 4.3 times its limiter swing at the corners where both were printed. Measured against the step that it fits, the fit missed by 1.4%, as good as in the normal runs (0.19 to 1.50%). The bound was normalised to the wrong quantity.
 
 ## Fix
 
