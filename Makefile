@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bayside_mux.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
-CROSSING_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_low_cold,ff_low_hot,ff_wcs_cold,ff_wcs_hot,tt_low_cold
+CROSSING_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_low_cold,ff_low_hot,ff_wcs_cold,ff_wcs_hot,tt_hot,tt_low_cold
 BLOCK_BENCHES := ckbuf_step latch_step sel2_step drv_step dac_step
 # the project's own benches, whose rows are judged at every crossing too
 OWN_BENCHES := div2_hold phases model
@@ -13,7 +13,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/draw.py layout/rules.py layout/picture.py,$(wildcard layout/*.py)))
 SAMPLES ?= 10
 
-.PHONY: all sources layout extract layout-pictures sim corners crossings currents mc trim test check coil headroom timing div2-rate powerup pending \
+.PHONY: all sources layout extract layout-pictures sim corners crossings currents mc trim test check coil headroom timing div2-rate div2-probe clock-rsil powerup pending \
 	eye-model trim-sweep swing-sweep noise datasheet
 
 all: sources
@@ -42,10 +42,13 @@ extract: layout
 layout-pictures: layout
 	@for cell in $(DRAWN); do $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png -r layout/picture.py || exit 1; done
 
-sim: sources
+# every target that runs signoff sim on the macro simulates sel2, drv and dac as their
+# extractions, so it builds them first; currents, timing, headroom, powerup and trim run
+# every cell as its schematic
+sim: sources extract
 	$(SIGNOFF) sim $(CONFIG) prbs --corner tt
 
-corners: sources
+corners: sources extract
 	$(SIGNOFF) sim $(CONFIG) prbs --corner tt,ss_hot,ss_cold,ff_cold
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss_hot,ff_cold
 
@@ -58,7 +61,7 @@ crossings: sources extract
 currents:
 	$(PYTHON) -m bayside.currents --corner tt
 
-mc:
+mc: sources extract
 	$(SIGNOFF) sim $(CONFIG) trim dcd --samples 100
 
 trim:
@@ -76,8 +79,16 @@ headroom:
 timing:
 	$(PYTHON) -m bayside.timing
 
-div2-rate:
+div2-rate: extract
 	$(SIGNOFF) sim $(CROSSINGS) div2_rate --corner tt,ss_hot,ss_cold,ff_cold --at rate=2e9,5e9,10e9,12.5e9 -j 4 --out build/signoff/div2_rate
+
+# div2's held-low state and hold margin at 100 C and at the hold row's ss_hot
+div2-probe: extract
+	$(SIGNOFF) sim $(CROSSINGS) div2_probe --corner tt_hot,ff_wcs_hot,ff_low_hot,ss_bcs_hot,ss_hot -j 5 --out build/signoff/div2_probe
+
+# what rsil loads in the clock path would cost, from the currents of make currents
+clock-rsil: currents
+	$(PYTHON) -m bayside.clock_rsil
 
 powerup:
 	$(PYTHON) -m bayside.powerup

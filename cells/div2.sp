@@ -1,6 +1,6 @@
 * CML divide-by-two
 .subckt div2 VDD VSS CKP CKN MP MN SP SN VBN TOPM TOPS LMP LMN LSP LSN
-+ imaster=6m islave=5m rmload=65 rsload=76 mshift=0.25 sshift=0.1
++ imaster=6m islave=5m rmload=75 rsload=76 mshift=0.05 sshift=0.05
 
 * load and shift values
 .param wmload={imaster/1m*2u}
@@ -13,16 +13,18 @@
 .param lslevel={(sshift/(0.9*islave) - 70e-6/wslevel)*(wslevel + 0.006u)/260}
 
 * level shifts
-* M drives sel2's select pair, which needs its high level 0.25 V down. The slave's own
-* shift is smaller, so that the master's data pair keeps room for its clock pair and tail.
-xrtopm VDD TOPM VSS rppd w={wmlevel} l={lmlevel}  $ 0.25 V at 0.9 of the master's tail
-xrtops VDD TOPS VSS rppd w={wslevel} l={lslevel}  $ 0.1 V at 0.9 of the slave's tail
+* Both shifts are small, so that M and S sit high and each latch's stack keeps its tail node up:
+* with the clock held, the off clock device's VGS is the clock's low level less that node. A
+* 0.25 V master shift put the node at 0.09 to 0.17 V, and the master then lost its state at 100 C
+* with the clock low. The selector's select pair, driven by M, then runs in triode when on.
+xrtopm VDD TOPM VSS rppd w={wmlevel} l={lmlevel}  $ 0.05 V at 0.9 of the master's tail
+xrtops VDD TOPS VSS rppd w={wslevel} l={lslevel}  $ 0.05 V at 0.9 of the slave's tail
 
 * master loads
 * The loads are rppd, so that the held swing at ff_cold and the node time constant at ss_hot
 * stay within 10% of typical.
-xrmp LMP MP VSS rppd w={wmload} l={lmload}  $ 65 ohm, plus 9.2 ohm of its 1.5 nH coil
-xrmn LMN MN VSS rppd w={wmload} l={lmload}  $ 65 ohm, plus 9.2 ohm of its 1.5 nH coil
+xrmp LMP MP VSS rppd w={wmload} l={lmload}  $ 75 ohm, plus 9.2 ohm of its 1.5 nH coil: held M switches the cross pair fully at ss, bcs, 100 C
+xrmn LMN MN VSS rppd w={wmload} l={lmload}  $ 75 ohm, plus 9.2 ohm of its 1.5 nH coil: held M switches the cross pair fully at ss, bcs, 100 C
 
 * master, tracks while CK is high
 xmdp MN SN DM VSS sg13_lv_nmos w=50u l=0.13u ng=10  $ 120 uA/um when steered, light load on S

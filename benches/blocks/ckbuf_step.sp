@@ -23,8 +23,8 @@ xlsp TDIVS LSP 0 coil l=1.2n
 xlsn TDIVS LSN 0 coil l=1.2n
 
 * slave-level step from 50 ohm in place of the divider's slave output
-vsp SSP 0 pwl(0 {vdd-0.45} 100p {vdd-0.45} 120p {vdd-0.1})
-vsn SSN 0 pwl(0 {vdd-0.1} 100p {vdd-0.1} 120p {vdd-0.45})
+vsp SSP 0 pwl(0 {vdd-0.45} 100p {vdd-0.45} 120p {vdd-0.05})
+vsn SSN 0 pwl(0 {vdd-0.05} 100p {vdd-0.05} 120p {vdd-0.45})
 rsp SSP XSP 50
 rsn SSN XSN 50
 
@@ -60,7 +60,7 @@ cdckp DCKP 0 50f
 cdckn DCKN 0 50f
 
 * divider held, M high
-.ic v(MP)={vdd-0.25} v(MN)={vdd-0.55} v(SP)={vdd-0.1} v(SN)={vdd-0.45}
+.ic v(MP)={vdd-0.05} v(MN)={vdd-0.5} v(SP)={vdd-0.05} v(SN)={vdd-0.45}
 
 .save v(CIP) v(CIN) v(CKLP) v(CKLN) v(DCKP) v(DCKN)
 
