@@ -43,7 +43,8 @@ NOISE_FIGURES = ("noise_uv", "density_5g_nv", "band_low_hz", "band_high_hz", "rs
 
 PINS = [
     ("VDD, VSS", "supply", "1.14 to 1.26 V", "the only supply"),
-    ("CKP, CKN", "input", "CML, each side from VDD to VDD - 0.25 V", "10 GHz clock"),
+    ("CKP, CKN", "input", "CML, each side from VDD to VDD - 0.25 V",
+     "10 GHz clock; it may be stopped or held in either phase, and div2 keeps its state"),
     ("D0P, D0N, D1P, D1N", "input", "CML, as the clock", "5 Gb/s data, D0 leaves first"),
     ("OUTP, OUTN", "output", "50 ohm to VDD on chip", "10 Gb/s data into a 50 ohm line"),
     ("DCKP, DCKN", "output", "CML, about VDD - 0.25 V high", "5 GHz divided clock for the data source"),

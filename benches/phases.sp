@@ -6,18 +6,29 @@
 .param phase=0
 
 * supply, reference and codes
+* The static code pins are driven through 1 kohm, as from logic. From stiff sources ngspice
+* stopped this bench on "timestep too small" at the T4 source at ss with bcs passives at
+* 1.14 V and 100 C.
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vdata vdata 0 {vdd}
 iref vdd iref 100u
-vsw0 sw0 0 0
-vsw1 sw1 0 0
-vsw2 sw2 0 {vdd}
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 {vdd}
+vsw0 sw0_src 0 0
+vsw1 sw1_src 0 0
+vsw2 sw2_src 0 {vdd}
+vt0 t0_src 0 0
+vt1 t1_src 0 0
+vt2 t2_src 0 0
+vt3 t3_src 0 0
+vt4 t4_src 0 {vdd}
+rsw0 sw0_src sw0 1k
+rsw1 sw1_src sw1 1k
+rsw2 sw2_src sw2 1k
+rt0 t0_src t0 1k
+rt1 t1_src t1 1k
+rt2 t2_src t2 1k
+rt3 t3_src t3 1k
+rt4 t4_src t4 1k
 
 * 10 GHz clock through 50 ohm, first rise at 20 ps
 vckp ckp_src vdata pulse(-0.25 0 10p 20p 20p 30p 100p)

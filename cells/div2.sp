@@ -13,18 +13,20 @@
 .param lslevel={(sshift/(0.9*islave) - 70e-6/wslevel)*(wslevel + 0.006u)/260}
 
 * level shifts
-* Both shifts are small, so that M and S sit high and each latch's stack keeps its tail node up:
-* with the clock held, the off clock device's VGS is the clock's low level less that node. A
-* 0.25 V master shift put the node at 0.09 to 0.17 V, and the master then lost its state at 100 C
-* with the clock low. The selector's select pair, driven by M, then runs in triode when on.
+* Both shifts are small, so that M and S sit high and each latch's stack keeps its tail node up.
+* With the clock held, the off clock device's VGS is the clock's low level less that node: with
+* a 0.25 V master shift the node sat at 0.09 to 0.17 V, the off device carried up to 0.9 mA
+* against the held state, and the master lost it at 100 C with the clock low. At 0.05 V it
+* carries 0.45 mA at most, and the held master takes 0.17 mA or more to flip (make div2-probe).
+* The selector's select pair, driven by M, then runs in triode when on.
 xrtopm VDD TOPM VSS rppd w={wmlevel} l={lmlevel}  $ 0.05 V at 0.9 of the master's tail
 xrtops VDD TOPS VSS rppd w={wslevel} l={lslevel}  $ 0.05 V at 0.9 of the slave's tail
 
 * master loads
 * The loads are rppd, so that the held swing at ff_cold and the node time constant at ss_hot
 * stay within 10% of typical.
-xrmp LMP MP VSS rppd w={wmload} l={lmload}  $ 75 ohm, plus 9.2 ohm of its 1.5 nH coil: held M switches the cross pair fully at ss, bcs, 100 C
-xrmn LMN MN VSS rppd w={wmload} l={lmload}  $ 75 ohm, plus 9.2 ohm of its 1.5 nH coil: held M switches the cross pair fully at ss, bcs, 100 C
+xrmp LMP MP VSS rppd w={wmload} l={lmload}  $ 75 ohm, plus 9.2 ohm of its 1.5 nH coil: held M of 260 mV at ss, bcs, 1.14 V, 100 C
+xrmn LMN MN VSS rppd w={wmload} l={lmload}  $ 75 ohm, plus 9.2 ohm of its 1.5 nH coil: held M of 260 mV at ss, bcs, 1.14 V, 100 C
 
 * master, tracks while CK is high
 xmdp MN SN DM VSS sg13_lv_nmos w=50u l=0.13u ng=10  $ 120 uA/um when steered, light load on S

@@ -186,12 +186,19 @@ marked as such.
      - serious
      - The hold holds in all four cases at every corner and crossing; the
        crossings where it failed become corners of the row.
-     - ``make crossings`` runs the hold deck at every crossing; its run at
-       a2d4e42 read -33.96, -75.89 and -89.75 mV at the three crossings at
-       100 C with the clock held low, and 150.46 mV at ss with bcs passives
-       at 0 C. The repair is later work, and the failing cases are listed as
-       open with their figures (``div2-hold-100c``). The row runs at tt,
-       ss_hot, ss_cold and ff_cold in every ``signoff run``.
+     - The master's and slave's level shifts went from 0.25 and 0.1 V to
+       0.05 V and the master's load from 65 to 75 ohm, which keeps the
+       holding latch's off clock device under its threshold (the design
+       note on the divider's state at 100 C, with the probe and three
+       recorded attempts). The hold row runs at all six corners of
+       ``signoff/bayside_mux.toml`` and, in
+       ``signoff/bayside_mux_hold.toml``, at tt at 100 C and at ss and ff
+       with bcs passives at 1.14 V and 100 C. In the release run at 8cfe1b4
+       its least value is 304.24 mV (ss with bcs passives at 0 C, clock
+       stopped high), and ``signoff run signoff/bayside_mux_hold.toml`` at
+       the same revision reads 219.70 mV at least (ss with bcs passives at
+       100 C, clock stopped high). ``make crossings`` runs the hold deck at
+       every crossing, tt at 100 C among them.
    * - E1
      - The hold repair aimed at ss_hot, which holds, while ff with wcs
        passives at 100 C shares its clock low level and fails; the master's
@@ -201,7 +208,16 @@ marked as such.
      - Levers sized at the ff cases at 100 C; the static hold outranks
        12.5 GHz division at ss_hot; if three attempts fail, the clock is
        documented as stopped high.
-     - Later work, with H1.
+     - ``make div2-probe`` prints the held-low state and the hold margin
+       (the smallest differential current into M that flips the held
+       master). Before the repair the master was 14 to 124 mV above its
+       threshold and had no held state at 100 C; the levers were compared
+       at ff with bcs passives at 1.14 V and 100 C, and each one's 12.5 GHz
+       division at ss_hot, in the design note on the divider's state at
+       100 C. The third attempt holds everywhere, so the clock need not be
+       documented as stopped high; ``make div2-rate`` still divides 12.5 GHz
+       at ss_hot, and power at tt is 47.89 mW in the release run at
+       8cfe1b4.
    * - E2
      - A model of ideal retiming cannot see the clock, and the tt comparison
        cannot catch a model that is too good, because the tt eye is within
@@ -214,8 +230,8 @@ marked as such.
        every corner beside the transistors'.
      - The ``model`` bench in every ``signoff run``: the rows
        ``eye_model_corners`` and ``eye`` give the ratio at every corner
-       (0.943 at ss_bcs_cold, 1.029 at ss_hot, in the run that the README
-       names), and ``eye_12g5`` reads 0 at ss_hot, where the latches do not
+       (0.971 at ss_bcs_cold, 1.035 at ss_hot, in the release run at
+       8cfe1b4 that the README names), and ``eye_12g5`` reads 0 at ss_hot, where the latches do not
        retime 12.5 GHz. The transistor prbs bench at 12.5 Gb/s as a make
        target is later work.
    * - E3
@@ -230,7 +246,7 @@ marked as such.
        at every corner and the fault reruns.
      - moderate
      - The model bench is kept short (81 to 95 s a corner in the release
-       run that the README names), and the CI time
+       run at 33102c8), and the CI time
        with the model and faults in is measured.
      - The clean-clone CI time in the README.
    * - E5

@@ -14,7 +14,7 @@ bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bayside_mux.toml --release` at 33102c8 on an 8-core machine, which printed SIGNOFF PASS (12 min 04 s wall, 80 minutes of processor time), at the specification's corners (tt at 1.2 V and 27 C, ss_hot at 1.14 V and 100 C with wcs passives, ss_cold at 1.14 V and 0 C with wcs passives, ff_cold at 1.26 V and 0 C with bcs passives) and at two crossings kept in CI: ss_bcs_cold (1.14 V, 0 C, ss devices with bcs passives) and ff_wcs_hot (1.26 V, 100 C, ff devices with wcs passives). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples. The model rows come from the real-number model, whose parameters that run fitted to block runs at each corner on the same netlists.
+Every figure below comes from one `signoff run signoff/bayside_mux.toml --release` at 8cfe1b4 on an 8-core machine, which printed SIGNOFF PASS (12 min 45 s wall, 86.6 minutes of processor time), at the specification's corners (tt at 1.2 V and 27 C, ss_hot at 1.14 V and 100 C with wcs passives, ss_cold at 1.14 V and 0 C with wcs passives, ff_cold at 1.26 V and 0 C with bcs passives) and at two crossings kept in CI: ss_bcs_cold (1.14 V, 0 C, ss devices with bcs passives) and ff_wcs_hot (1.26 V, 100 C, ff devices with wcs passives). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples. The model rows come from the real-number model, whose parameters that run fitted to block runs at each corner on the same netlists.
 
 signoff's own table and `spec/values.csv` label every row "schematic" (its table says "met on the schematic") whenever any cell of the run is a schematic, so they say the same for the rows that ran on the extracted selector, driver and DAC. The Source column below names the netlists that each row ran on.
 
@@ -22,55 +22,57 @@ signoff's own table and `spec/values.csv` label every row "schematic" (its table
 | --- | --- | --- | --- | --- |
 | Bit errors over PRBS7 at 10 Gb/s | 0 | 0 at every corner | | schematic, with sel2, drv and dac extracted |
 | Bit errors from both div2 start-up phases, data timed from DCKP and DCKN | 0 | 0 at tt, ss_hot and ff_cold | | schematic, with sel2, drv and dac extracted |
-| Differential eye height at 10 Gb/s | at least 250 mV | 272.47 mV (tt 425.89) | ss_bcs_cold | schematic, with sel2, drv and dac extracted |
-| 20 to 80% rise time | at most 40 ps | 35.79 ps | ss_hot | schematic, with sel2, drv and dac extracted |
-| 20 to 80% fall time | at most 40 ps | 35.31 ps | ss_hot | schematic, with sel2, drv and dac extracted |
-| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 47.87 mW | tt | schematic, with sel2, drv and dac extracted |
+| Differential eye height at 10 Gb/s | at least 250 mV | 277.34 mV (tt 425.17) | ss_bcs_cold | schematic, with sel2, drv and dac extracted |
+| 20 to 80% rise time | at most 40 ps | 35.92 ps | ss_hot | schematic, with sel2, drv and dac extracted |
+| 20 to 80% fall time | at most 40 ps | 35.46 ps | ss_hot | schematic, with sel2, drv and dac extracted |
+| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 47.89 mW | tt | schematic, with sel2, drv and dac extracted |
 | Offset after trim, at the trim condition | at most 1 LSB | 0.50 LSB | ss_hot sample 8 | schematic, with sel2, drv and dac extracted |
-| Trim range from mid-scale | at least 20 mV each way | 24.85 mV | ff_cold sample 9 | schematic, with sel2, drv and dac extracted |
-| Trim reach beyond the untrimmed offset | at least 0 mV | 24.56 mV | ff_cold sample 6 | schematic, with sel2, drv and dac extracted |
-| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 0.991 mV over 40 runs | tt, 1.26 V, 100 C, sample 8 | schematic, with sel2, drv and dac extracted |
-| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 1.401 ps over 10 samples | tt sample 6 | schematic, with sel2, drv and dac extracted |
-| Eye over PRBS15 at 10 Gb/s, every corner | at least 250 mV | 255.56 mV (tt 394.36) | ss_bcs_cold | model |
-| Eye over PRBS7 at 10 Gb/s, tt | none (stretch) | 394.37 mV | tt | model |
-| Eye over PRBS7 at 12.5 Gb/s, every corner | at least 150 mV (stretch) | missed: 0 mV, the latches do not retime the rate there; 281.05 mV at the other corners' worst (ss_bcs_cold) | ss_hot | model |
-| Model against transistors, PRBS7 eye at tt (goal) | at most 15% (aim 5%) | 7.40%: 394.37 mV against 425.89 mV | tt | model and schematic, with sel2, drv and dac extracted |
-| div2 holds M with the clock stopped or held, 100 ns (the project's own row) | at least 150 mV | 177.13 mV | ff_cold, clock stopped low | schematic, with sel2, drv and dac extracted |
+| Trim range from mid-scale | at least 20 mV each way | 24.88 mV | ff_cold sample 9 | schematic, with sel2, drv and dac extracted |
+| Trim reach beyond the untrimmed offset | at least 0 mV | 24.91 mV | ff_cold sample 6 | schematic, with sel2, drv and dac extracted |
+| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 1.000 mV over 40 runs | tt, 1.26 V, 100 C, sample 1 | schematic, with sel2, drv and dac extracted |
+| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 1.317 ps over 10 samples | tt sample 6 | schematic, with sel2, drv and dac extracted |
+| Eye over PRBS15 at 10 Gb/s, every corner | at least 250 mV | 267.89 mV (tt 394.39) | ss_bcs_cold | model |
+| Eye over PRBS7 at 10 Gb/s, tt | none (stretch) | 394.42 mV | tt | model |
+| Eye over PRBS7 at 12.5 Gb/s, every corner | at least 150 mV (stretch) | missed: 0 mV, div2 divides the rate there but the latches do not retime it; 281.23 mV at the other corners' worst (ss_bcs_cold) | ss_hot | model |
+| Model against transistors, PRBS7 eye at tt (goal) | at most 15% (aim 5%) | 7.23%: 394.42 mV against 425.17 mV | tt | model and schematic, with sel2, drv and dac extracted |
+| div2 holds M with the clock stopped or held, 100 ns (the project's own row), at all six corners | at least 150 mV | 304.24 mV | ss_bcs_cold, clock stopped high |
+| The same at tt at 100 C and at ss and ff with bcs passives at 1.14 V and 100 C (`signoff/bayside_mux_hold.toml`, its own run at 8cfe1b4) | at least 150 mV | 219.70 mV | ss with bcs passives at 1.14 V and 100 C, clock stopped high | schematic, with sel2, drv and dac extracted |
 
 The model's PRBS7 eye at every corner (the stretch row eye_model_corners, which has no limit) beside the transistor eye of the same corner, from the same run:
 
 | Corner | Transistors, PRBS7 (mV) | Model, PRBS7 (mV) | Ratio | Model, PRBS15 (mV) | Ratio |
 | --- | --- | --- | --- | --- | --- |
-| tt | 425.89 | 394.37 | 0.926 | 394.36 | 0.926 |
-| ss_hot | 449.87 | 462.78 | 1.029 | 462.78 | 1.029 |
-| ss_cold | 405.94 | 375.15 | 0.924 | 375.15 | 0.924 |
-| ff_cold | 366.65 | 331.55 | 0.904 | 330.76 | 0.902 |
-| ss_bcs_cold | 272.47 | 256.95 | 0.943 | 255.56 | 0.938 |
-| ff_wcs_hot | 532.33 | 528.61 | 0.993 | 528.61 | 0.993 |
+| tt | 425.17 | 394.42 | 0.928 | 394.39 | 0.928 |
+| ss_hot | 447.88 | 463.69 | 1.035 | 463.69 | 1.035 |
+| ss_cold | 400.87 | 376.95 | 0.940 | 376.93 | 0.940 |
+| ff_cold | 378.78 | 341.94 | 0.903 | 341.18 | 0.901 |
+| ss_bcs_cold | 277.34 | 269.25 | 0.971 | 267.89 | 0.966 |
+| ff_wcs_hot | 526.09 | 529.67 | 1.007 | 529.67 | 1.007 |
 
-The model is pessimistic by 1 to 10% at five corners and optimistic by 2.9% at ss_hot, where the selector's select edge is slowest. The agreement at tt is 7.40%, inside the 15% bound and short of the 5% aim, which stays open.
+The model is pessimistic by 3 to 10% at tt, ss_cold, ff_cold and ss_bcs_cold and optimistic by 0.7% at ff_wcs_hot and 3.5% at ss_hot, where the selector's select edge is slowest. The agreement at tt is 7.23%, inside the 15% bound and short of the 5% aim, which stays open.
 
-The project's own rows are judged at the crossings too. `make crossings` runs its own benches (div2_hold, phases and model) beside the prbs and block benches; they were run alone at a2d4e42 by `signoff sim benches/crossings.toml div2_hold phases model --corner ss_bcs_cold,ss_bcs_hot,ff_low_cold,ff_low_hot,ff_wcs_cold,ff_wcs_hot,tt_low_cold -j 7` (8 min 30 s wall beside one model run at tt, sel2, drv and dac extracted). The prbs and block benches of `make crossings` were not rerun then. The phases eye is that bench's eye over its own record, with the data launched from DCKP and DCKN, so it is close to, not the same as, the prbs bench's eye.
+The project's own rows are judged at the crossings too. `make crossings` runs its own benches (div2_hold, phases and model) beside the prbs and block benches. Its run at 8cfe1b4 (13 min 48 s wall, 79.3 minutes of processor time, sel2, drv and dac extracted) met every row at every crossing but one: the phases bench at ss with bcs passives at 100 C stopped on "timestep too small" in both phases. With the static code pins driven through 1 kohm, as from logic, `signoff sim benches/crossings.toml phases --corner ss_bcs_hot,tt,ss_hot,ff_cold` ran it, and the three corners of its row, with 0 bit errors; that column below comes from that run. The phases eye is that bench's eye over its own record, with the data launched from DCKP and DCKN, so it is close to, not the same as, the prbs bench's eye.
 
 | Crossing | div2_hold, worst case (limit 150 mV) | serial_phases bit errors | phases eye, the lower phase (mV) | Model PRBS7 eye (mV) | Model PRBS15 eye (mV) | Model 12.5 Gb/s eye (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss_bcs_cold (ss, bcs, 1.14 V, 0 C) | 150.46, held low | 0 | 274.90 | 256.95 | 255.56 | 281.05 |
-| ss_bcs_hot (ss, bcs, 1.14 V, 100 C) | missed: -33.96, held low | 0 | 348.55 | 370.16 | 370.15 | 382.23 |
-| ff_low_cold (ff, bcs, 1.14 V, 0 C) | 161.52, stopped low | 0 | 338.51 | 302.03 | 301.21 | 321.16 |
-| ff_low_hot (ff, bcs, 1.14 V, 100 C) | missed: -75.89, held low | 0 | 427.88 | 421.94 | 421.94 | 426.24 |
-| ff_wcs_cold (ff, wcs, 1.26 V, 0 C) | 351.66, stopped low | 0 | 472.39 | 449.62 | 449.60 | 435.73 |
-| ff_wcs_hot (ff, wcs, 1.26 V, 100 C) | missed: -89.75, held low | 0 | 534.36 | 528.61 | 528.61 | 517.45 |
-| tt_low_cold (tt, typical passives, 1.14 V, 0 C) | 263.40, stopped low | 0 | 383.32 | 339.01 | 338.99 | 350.45 |
+| ss_bcs_cold (ss, bcs, 1.14 V, 0 C) | 304.24, stopped high | 0 | 276.86 | 269.25 | 267.89 | 281.23 |
+| ss_bcs_hot (ss, bcs, 1.14 V, 100 C) | 219.70, stopped high | 0 | 343.52 | 368.88 | 368.87 | 382.10 |
+| ff_low_cold (ff, bcs, 1.14 V, 0 C) | 360.57, held high | 0 | 342.73 | 312.80 | 312.00 | 321.83 |
+| ff_low_hot (ff, bcs, 1.14 V, 100 C) | 287.20, stopped high | 0 | 422.44 | 420.51 | 420.50 | 426.56 |
+| ff_wcs_cold (ff, wcs, 1.26 V, 0 C) | 481.93, stopped high | 0 | 463.35 | 452.09 | 452.07 | 437.10 |
+| ff_wcs_hot (ff, wcs, 1.26 V, 100 C) | 443.66, held low | 0 | 526.66 | 529.67 | 529.67 | 521.04 |
+| tt_hot (tt, typical passives, 1.2 V, 100 C) | 361.87, stopped high | 0 | 462.98 | 463.46 | 463.46 | 460.68 |
+| tt_low_cold (tt, typical passives, 1.14 V, 0 C) | 376.24, stopped high | 0 | 374.99 | 343.78 | 343.57 | 351.29 |
 
-The divider's hold misses at the three crossings at 100 C with the clock stopped or held low, by the figures that the open item div2-hold-100c gives, and holds there with the clock stopped or held high (177.2 to 390.5 mV). The model's eye stays above 250 mV at every crossing; against the phases eye it reads 0.88 (tt_low_cold) to 1.06 (ss_bcs_hot).
+The divider holds in all four cases at every crossing, 219.70 mV at least; in the run at a2d4e42 it lost M with the clock low at the three crossings at 100 C (the design notes, div2 lost its state at 100 C with the clock low). The model's eye stays above 250 mV at every crossing; against the phases eye it reads 0.91 (ff_low_cold) to 1.07 (ss_bcs_hot). The retimed edges land 23 to 59 ps into the selector's half period at the crossings, against the 20 ps that the window asks for at each end. Three of the crossings, where the hold once failed (tt_hot, ss_bcs_hot and ff_low_hot), are corners of `signoff/bayside_mux_hold.toml`, which CI runs, and ff_wcs_hot is a corner of the project's configuration.
 
-The same run reran the whole configuration with each planted circuit fault, and each was caught:
+The release run at 8cfe1b4 reran the rows that each planted circuit fault names, with the fault in, and each was caught:
 
 | Fault | Slip | Caught by | Figure with the fault |
 | --- | --- | --- | --- |
-| `div2_cross_pair_gate` | the gate of one device of div2's master cross pair typed as its own drain, so that it becomes a diode and the pair no longer regenerates | the div2 hold row | -3.86 mV at ff_cold with the clock held low (limit 150 mV) |
-| `bias_fixed_leg_width` | the fixed leg of the output stage's bias mirror (in the bias cell) typed 4.8 um wide for 48 um, so that the output tail carries 3.2 mA in place of 8.6 mA at tt | the model's long eye | 104.99 mV at ss_bcs_cold (limit 250 mV), under 250 mV at all six corners |
-| `dac_missing_rail_via` (layout, in `signoff/dac.toml`) | the Via2 that joins each row's drain track to its bit's rail left out of the layout script, so that the units' drains float | LVS of the drawn DAC | caught in `signoff run signoff/dac.toml` at the same revision |
+| `div2_cross_pair_gate` | the gate of one device of div2's master cross pair typed as its own drain, so that it becomes a diode and the pair no longer regenerates | the div2 hold row | -1.00 mV at ff_cold with the clock held low (limit 150 mV) |
+| `bias_fixed_leg_width` | the fixed leg of the output stage's bias mirror (in the bias cell) typed 4.8 um wide for 48 um, so that the output tail carries 3.2 mA in place of 8.6 mA at tt | the model's long eye | 106.39 mV at ss_bcs_cold (limit 250 mV), under 250 mV at all six corners |
+| `dac_missing_rail_via` (layout, in `signoff/dac.toml`) | the Via2 that joins each row's drain track to its bit's rail left out of the layout script, so that the units' drains float | LVS of the drawn DAC | caught in `signoff run signoff/dac.toml` in the CI run below |
 
 The drawn cells' own configurations each print SIGNOFF PASS at 33102c8:
 
@@ -90,7 +92,7 @@ The model's PRBS15 eyes at tt and at ss_bcs_cold, drawn by `make eye-model` from
 
 `make mc` runs the trim and dcd benches over 100 fixed-seed mismatch samples. Its run at 951ada5 (65 minutes on 8 cores, sel2, drv and dac extracted) met every row: offset after trim 0.563 LSB, trim range 24.36 mV, residual 1.138 mV (so also the 2 mV stretch), duty-cycle distortion 1.803 ps. Its table is in the design notes, under the plan checks, beside the first cut's, where the stretch residual missed once in 400 runs (2.04 mV).
 
-The loads of ckbuf, div2 and the latches are rppd, where the specification asks for rsil. Three recorded attempts with rsil broke the hold row at ff_cold or the eye at ss_hot, so that rule stays open (see the design notes, rsil loads in the clock path). div2 loses its state with the clock stopped or held low at 100 C at crossings outside its row's corners (-89.7 mV at worst, at ff with wcs passives and 1.26 V); it holds with the clock stopped high there. Every open item is listed with its figures in `signoff/pending`, which CI prints.
+The loads of ckbuf, div2 and the latches are rppd, where the specification asks for rsil. Three recorded attempts with rsil broke the hold row at ff_cold or the eye at ss_hot, and a bias that held the clock-path swings with rsil loads sized for today's edges would draw 6.24 mA and 7.49 mW more at tt (`make clock-rsil` at 8cfe1b4), about 55.4 mW against the 50 mW row, so that rule stays open (see the design notes, rsil loads in the clock path). div2 keeps its state with the clock stopped or held in either phase at every corner and crossing run, 100 C included (see the design notes, div2 lost its state at 100 C with the clock low). Every open item is listed with its figures in `signoff/pending`, which CI prints.
 
 ## The model
 
@@ -128,7 +130,7 @@ The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off
 | Pin | Direction | Level | Function |
 | --- | --- | --- | --- |
 | VDD, VSS | supply | 1.14 to 1.26 V | the only supply |
-| CKP, CKN | input | CML, each side from VDD to VDD - 0.25 V | 10 GHz clock |
+| CKP, CKN | input | CML, each side from VDD to VDD - 0.25 V | 10 GHz clock; it may be stopped or held in either phase, and div2 keeps its state |
 | D0P, D0N, D1P, D1N | input | CML, as the clock | 5 Gb/s data, D0 leaves first |
 | OUTP, OUTN | output | 50 ohm to VDD on chip | 10 Gb/s data into a 50 ohm line |
 | DCKP, DCKN | output | clock CML, about VDD - 0.25 V high | 5 GHz divided clock for the data source |
@@ -159,6 +161,8 @@ The held operating points are read at the end of a 1.2 ns transient with every i
 | `make headroom` | VDS - VDS,sat of every tail and the VGD margin of every clock pair at ss_cold, ss_hot, ss with bcs passives at 0 C, and ff_cold, clock held in each phase |
 | `make timing` | where each retimed D0' and D1' edge lands in the selector's half period, and the setup and hold of the first latches |
 | `make div2-rate` | whether div2 divides with its real loads at 2, 5, 10 and 12.5 GHz at tt, ss_hot, ss_cold and ff_cold |
+| `make div2-probe` | div2's held-low state at 100 C and at ss_hot: the clock levels at its clock pairs, the master's tail node, the currents of its off and on clock devices, data pair and cross pair, and its hold margin, the smallest differential current into M that flips it |
+| `make clock-rsil` | how rppd and rsil move over the corners, the clock-path edges and swings at tt with the loads at 1.40 times, and the current and power that a swing-holding bias with rsil loads would need |
 | `make powerup` | a supply ramp: when VBN and VBNS settle to 0.5%, and whether div2 then toggles |
 | `make eye-model` | the model's PRBS15 eyes at tt and at the corner of the smallest model eye, from the last signoff run |
 | `make trim-sweep` | the offset at all 32 trim codes at 1.2 V and 27 C, at tt, ss and ff, for the datasheet |
@@ -169,6 +173,8 @@ The held operating points are read at the end of a 1.2 ns transient with every i
 | `make extract` | LVS and extraction of every drawn cell by `signoff extract`, then the fingers merged for the macro's runs |
 | `make layout-pictures` | the layout pictures in `doc/` |
 | `make check` | what CI runs |
+
+The targets that run `signoff sim` on the macro (`sim`, `corners`, `crossings`, `mc`, `div2-rate`, `div2-probe` and the datasheet sweeps) build the layouts and extractions first, so each works as the first command in a fresh clone. `currents`, `timing`, `headroom`, `powerup`, `trim` and `clock-rsil` run every cell as its schematic.
 
 Block benches in `benches/blocks` run one block at a time, each with a copy or a stand-in of its next stage. They are benches of `benches/crossings.toml`, which adds the crossing corners to the project's configuration: `signoff sim benches/crossings.toml drv_step --corner tt,ss_hot`.
 
