@@ -125,19 +125,22 @@ marked as such.
      - serious
      - 100 ohm predriver loads and a 170 um output pair, so the output stage
        limits. The crossing is a corner of the project's configuration.
-     - ``prbs`` at ss_bcs_cold in every ``signoff run`` (272.5 mV in the
-       clean-clone CI run, with the drawn selector, driver and DAC).
+     - ``prbs`` at ss_bcs_cold in every ``signoff run`` (277.3 mV in the
+       clean-clone CI run at 8db087f, with the drawn selector, driver and DAC).
    * - D1
      - A divider clock coupled through a capacitor decays when it stops, and
        the divider then free-runs and has no held state.
      - serious
-     - The divider's clock stays DC-coupled from ckbuf_in, whose low level
-       cuts the off clock device of the holding latch off.
+     - The divider's clock stays DC-coupled from ckbuf_in. The holding
+       latch's off clock device is not cut off at 100 C (it carries 0.30 to
+       0.45 mA there, ``make div2-probe``), so the hold is held by the cross
+       pair's margin, which the probe reads as a current.
      - The ``div2_hold`` row in every ``signoff run``: M over 100 ns with the
-       clock stopped high and low and held high and low, at tt, ss_hot,
-       ss_cold and ff_cold (177.2 mV at least, at ss_hot with the clock held
-       low, in ``signoff sim`` of that row). The same deck read -145 mV at tt
-       on the previous divider, which free-ran.
+       clock stopped high and low and held high and low, at all six corners
+       of the project's configuration (304.24 mV at least in the release run
+       at 8cfe1b4) and at three more crossings at 100 C in
+       ``signoff/bayside_mux_hold.toml`` (219.70 mV at least). The same deck
+       read -145 mV at tt on the first divider, which free-ran.
    * - D2
      - Nets that leave a drawn cell are in no extracted netlist.
      - serious

@@ -89,7 +89,7 @@ div2's master and slave shifts are 0.05 V and the master's load 75 ohm. The off 
 | ff, bcs passives, 1.14 V, 100 C | 0.616 V | 0.968 V | 0.188 V | +58 mV | 0.45 mA | 4.93 mA | 4.64 / 0.28 mA | 304 mV | 0.21 mA |
 | ss, bcs passives, 1.14 V, 100 C | 0.645 V | 0.999 V | 0.136 V | +43 mV | 0.30 mA | 4.35 mA | 4.00 / 0.34 mA | 261 mV | 0.17 mA |
 
-The least margin is at ss with bcs passives at 100 C, where the clock's swing is smallest. The hold deck reads 219.70 mV there at least (`signoff run signoff/bayside_mux_hold.toml` at 8cfe1b4), and 304.24 mV at least over the six corners of the release run.
+The least margin is at ss with bcs passives at 100 C, where the held M is smallest (261 mV). The hold deck reads 219.70 mV there at least (`signoff run signoff/bayside_mux_hold.toml` at 8cfe1b4), and 304.24 mV at least over the six corners of the release run.
 
 The initial states of the benches (benches/divider_phase.inc, the phases bench, ckbuf_step) were moved to the new levels. With the old ones, the phases bench at ff_cold stopped on "timestep too small" at 19.24 and 19.34 ns, one run a phase; from the new levels it ran. At ss with bcs passives at 1.14 V and 100 C the phases bench then stopped the same way at 14.44 and 14.54 ns, at the T4 source, with nothing abrupt on M, S, CKL, the clock or DCK; driven through 1 kohm, as from logic, the static code pins let it run, with 0 bit errors and a 343.52 mV eye. In the failing run the saved nets were smooth up to the stop; no other net was saved.
 
