@@ -7,7 +7,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_low_cold,ff_low_hot,ff_wcs_cold,ff_wcs_hot,tt_hot,tt_low_cold
 BLOCK_BENCHES := ckbuf_step latch_step sel2_step drv_step dac_step
 # the project's own benches, whose rows are judged at every crossing too
-OWN_BENCHES := div2_hold phases model
+OWN_BENCHES := div2_hold phases model div2_rate
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/draw.py layout/rules.py layout/picture.py,$(wildcard layout/*.py)))

@@ -81,7 +81,7 @@ def div2_loads():
 
 def scaled_top(factor):
     """Top level with each ckbuf's and div2's loads scaled by factor, at the same currents."""
-    lines = []
+    lines, scaled = [], []
     for line in netlist.TOP.read_text().split("\n"):
         words = line.split()
         if words[:1] and words[0].lower().startswith("x") and "ckbuf" in words:
@@ -90,10 +90,14 @@ def scaled_top(factor):
             rcoil = float(params["rcoil"])
             swing = (factor * (float(params["swing"]) / itail - rcoil) + rcoil) * itail
             line = re.sub(r"swing=\S+", f"swing={swing:.4f}", line)
+            scaled.append("ckbuf")
         elif words[:1] and words[0].lower().startswith("x") and words[-1] == "div2":
             loads = div2_loads()
             line += f" rmload={loads['rmload'] * factor:.2f} rsload={loads['rsload'] * factor:.2f}"
+            scaled.append("div2")
         lines.append(line)
+    if sorted(scaled) != ["ckbuf"] * 3 + ["div2"]:
+        raise eye.MeasureError(f"scaled {', '.join(scaled) or 'nothing'} in the top level, not three ckbufs and one div2")
     return "\n".join(lines)
 
 

@@ -20,8 +20,9 @@ PATH_COILS = 6
 # D0' selected and at one: the output must sit well above zero
 HELD_MIN = 0.1
 
-# select held at the level that div2's loads give it at tt (0.25 V shift, 0.3 V swing)
-SELECT_SHIFT = 0.25
+# select held at the levels of M held at tt: 0.05 V below VDD and 0.43 V of swing
+SELECT_SHIFT = 0.05
+SELECT_SWING = 0.43
 
 
 class NoiseError(RuntimeError):
@@ -56,7 +57,7 @@ def path_lines(text):
 def held_inputs():
     """Static codes at mid-scale, D0' at one and selected, D1' at zero."""
     high, low = "{vdd}", f"{{vdd-{macro.SWING_NOMINAL}}}"
-    select_high, select_low = f"{{vdd-{SELECT_SHIFT}}}", f"{{vdd-{SELECT_SHIFT + macro.SWING_NOMINAL}}}"
+    select_high, select_low = f"{{vdd-{SELECT_SHIFT}}}", f"{{vdd-{SELECT_SHIFT + SELECT_SWING}}}"
     lines = ["vvdd VDD 0 {vdd}", "vvss VSS 0 0", "iref VDD IREF 100u"]
     lines += macro.code_sources(trim.MID)
     # The noise source must carry an AC value, though only the output noise is read.

@@ -2,7 +2,7 @@
 .include ../cells/sel2.sp
 
 .param tbit=100p tedge=20p tfirst=300p
-.param ilatch=1.08m imaster=4.6m
+.param ilatch=1.08m imaster=4.7m
 .csparam tbit={tbit} tfirst={tfirst}
 
 * supply and tail bias
@@ -27,21 +27,21 @@ xrpn2 midn pdn 0 rsil w=6.4u l=38.47u
 xlpp vdd lpp 0 coil l=2.2n
 xlpn vdd lpn 0 coil l=2.2n
 
-* select: div2's M from the master's loads below its 0.25 V shift
+* select: div2's M from the master's loads below its 0.05 V shift
 * Each side is a source whose low level is the master's switched current through that
 * corner's load and coil, behind a copy of the load resistor. The coil is left out of the
 * path because it would ring against sel2's gates alone, without the rest of M's load.
-* The master's shift resistor carries the master's current alone, 4.6 mA at tt from its
-* 340 mV held swing in the div2 hold bench.
-xrtop vdd top 0 rppd w=12u l=1.8685u
+* The master's shift resistor carries the master's current alone, 4.7 mA at tt from its
+* 394 mV held swing in the div2 hold bench (75 ohm and 9.2 ohm of coil).
+xrtop vdd top 0 rppd w=12u l=0.1582u
 itop top 0 {imaster}
 irepm 0 repm 1m
-xrepm repm 0 0 rppd w=12u l=2.7322u
+xrepm repm 0 0 rppd w=12u l=3.1939u
 vsel s 0 pulse(0 1 {tfirst-tedge/2} {tedge} {tedge} {tbit-tedge} {2*tbit})
 bsp spsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 9.2)*(1 - v(s))
 bsn snsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 9.2)*v(s)
-xrmp spsrc sp 0 rppd w=12u l=2.7322u
-xrmn snsrc sn 0 rppd w=12u l=2.7322u
+xrmp spsrc sp 0 rppd w=12u l=3.1939u
+xrmn snsrc sn 0 rppd w=12u l=3.1939u
 
 * data: latches L2 and L5, as sources behind copies of their load resistors
 * Serial bits from tfirst: 0 0 0 0 1 1 1 1 0 0 1 1 0 1 1 0 0 1 1 1 0 0 0 1 1 0 0 1 0 0 1 1 0 0.

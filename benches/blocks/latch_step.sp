@@ -8,20 +8,18 @@ vdd VDD 0 {vdd}
 ibias VDD VBN 100u
 xbias VBN VBN 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 $ unit diode
 
-* passive corner replicas
-irsil 0 rsilrep 1m
-xrsilrep rsilrep 0 0 rsil w=1u l=10u $ 77.63 ohm at typ, 27 C
+* passive corner replica: the loads of div2, ckbuf and the latches are rppd
 irppd 0 rppdrep 1m
 xrppdrep rppdrep 0 0 rppd w=1u l=1u $ 326.94 ohm at typ, 27 C
 
 * clock, 5 GHz clock CML
-* The levels follow the corner through the replicas: the high level is VDD less
-* a 0.25 V rppd shift and the swing is 0.3 V of rsil, as ckbuf makes them.
+* The levels follow the corner through the replica: the high level is VDD less
+* a 0.25 V shift and the swing is 0.3 V, both rppd, as ckbuf makes them.
 vphase phase 0 pulse(0 1 {tfirst-tbit-tedge/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
 vheld held 0 pwl(0 {phase_held} 300p {phase_held} 320p {1-phase_held} 600p {1-phase_held} 620p {phase_held})
 bck ck 0 v = {hold} > 0.5 ? v(held) : v(phase)
-bckp ckpsrc 0 v = v(VDD) - 0.25*v(rppdrep)/0.32694 - 0.3*v(rsilrep)/0.077627*(1-v(ck))
-bckn cknsrc 0 v = v(VDD) - 0.25*v(rppdrep)/0.32694 - 0.3*v(rsilrep)/0.077627*v(ck)
+bckp ckpsrc 0 v = v(VDD) - (0.25 + 0.3*(1-v(ck)))*v(rppdrep)/0.32694
+bckn cknsrc 0 v = v(VDD) - (0.25 + 0.3*v(ck))*v(rppdrep)/0.32694
 rckp ckpsrc CKP 50
 rckn cknsrc CKN 50
 

@@ -10,23 +10,21 @@ xbias VBN VBN 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 $ unit diode
 ibiass VDD VBNS 100u
 xbiass VBNS VBNS 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 $ output stage diode
 
-* passive corner replicas
-irsil 0 rsilrep 1m
-xrsilrep rsilrep 0 0 rsil w=1u l=10u $ 77.63 ohm at typ, 27 C
+* passive corner replica: the loads of div2, ckbuf and the latches are rppd
 irppd 0 rppdrep 1m
 xrppdrep rppdrep 0 0 rppd w=1u l=1u $ 326.94 ohm at typ, 27 C
 
 * select, 5 GHz clock CML standing in for div2's M
-* The high level is VDD less a 0.25 V rppd shift and the swing is 0.3 V of rsil,
-* so both follow the corner as div2's loads make them.
+* The high level is VDD less a 0.05 V shift and the swing is 0.43 V, the levels of M held at
+* tt; both are rppd in div2, so both follow the corner through the rppd replica.
 vphase phase 0 pulse(0 1 {tfirst-tedge/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
 bsel s 0 v = {hold} > 0.5 ? {phase_held} : v(phase)
-bsp spsrc 0 v = v(VDD) - 0.25*v(rppdrep)/0.32694 - 0.3*v(rsilrep)/0.077627*(1-v(s))
-bsn snsrc 0 v = v(VDD) - 0.25*v(rppdrep)/0.32694 - 0.3*v(rsilrep)/0.077627*v(s)
+bsp spsrc 0 v = v(VDD) - (0.05 + 0.43*(1-v(s)))*v(rppdrep)/0.32694
+bsn snsrc 0 v = v(VDD) - (0.05 + 0.43*v(s))*v(rppdrep)/0.32694
 rsp spsrc SP 50
 rsn snsrc SN 50
 
-* data, data CML from 50 ohm
+* data, latch outputs from 50 ohm: 0.3 V of swing below VDD, on rppd loads
 * Each input changes 50 ps into the half period in which the other one is
 * selected. Serial bits, B first: 0 0 0 1 1 1 0 1 0 0 1 1 0 1 1 0 0 1 0 1 1 1 0 0
 vda da 0 pwl(0 0
@@ -47,10 +45,10 @@ vdb db 0 pwl(0 0
 + {tfirst-50p+11*tbit-tedge/2} 1 {tfirst-50p+11*tbit+tedge/2} 0)
 ba a 0 v = {hold} > 0.5 ? 1 : v(da)
 bb b 0 v = {hold} > 0.5 ? 1 : v(db)
-bap apsrc 0 v = v(VDD) - 0.3*v(rsilrep)/0.077627*(1-v(a))
-ban ansrc 0 v = v(VDD) - 0.3*v(rsilrep)/0.077627*v(a)
-bbp bpsrc 0 v = v(VDD) - 0.3*v(rsilrep)/0.077627*(1-v(b))
-bbn bnsrc 0 v = v(VDD) - 0.3*v(rsilrep)/0.077627*v(b)
+bap apsrc 0 v = v(VDD) - 0.3*v(rppdrep)/0.32694*(1-v(a))
+ban ansrc 0 v = v(VDD) - 0.3*v(rppdrep)/0.32694*v(a)
+bbp bpsrc 0 v = v(VDD) - 0.3*v(rppdrep)/0.32694*(1-v(b))
+bbn bnsrc 0 v = v(VDD) - 0.3*v(rppdrep)/0.32694*v(b)
 rap apsrc AP 50
 ran ansrc AN 50
 rbp bpsrc BP 50

@@ -51,7 +51,7 @@ The model's PRBS7 eye at every corner (the stretch row eye_model_corners, which 
 
 The model is pessimistic by 3 to 10% at tt, ss_cold, ff_cold and ss_bcs_cold and optimistic by 0.7% at ff_wcs_hot and 3.5% at ss_hot, where the selector's select edge is slowest. The agreement at tt is 7.23%, inside the 15% bound and short of the 5% aim, which stays open.
 
-The project's own rows are judged at the crossings too. `make crossings` runs its own benches (div2_hold, phases and model) beside the prbs and block benches. Its run at 8cfe1b4 (13 min 48 s wall, 79.3 minutes of processor time, sel2, drv and dac extracted) met every row at every crossing but one: the phases bench at ss with bcs passives at 100 C stopped on "timestep too small" in both phases. With the static code pins driven through 1 kohm, as from logic, `signoff sim benches/crossings.toml phases --corner ss_bcs_hot,tt,ss_hot,ff_cold` ran it, and the three corners of its row, with 0 bit errors; that column below comes from that run. The phases eye is that bench's eye over its own record, with the data launched from DCKP and DCKN, so it is close to, not the same as, the prbs bench's eye.
+The project's own rows are judged at the crossings too. `make crossings` runs its own benches (div2_hold, phases, model and div2_rate) beside the prbs and block benches. Its run at 8cfe1b4 (13 min 48 s wall, 79.3 minutes of processor time, sel2, drv and dac extracted) met every row at every crossing but one: the phases bench at ss with bcs passives at 100 C stopped on "timestep too small" in both phases. With the static code pins driven through 1 kohm, as from logic, `signoff sim benches/crossings.toml phases --corner ss_bcs_hot,tt,ss_hot,ff_cold` ran it, and the three corners of its row, with 0 bit errors; that column below comes from that run. The phases eye is that bench's eye over its own record, with the data launched from DCKP and DCKN, so it is close to, not the same as, the prbs bench's eye.
 
 | Crossing | div2_hold, worst case (limit 150 mV) | serial_phases bit errors | phases eye, the lower phase (mV) | Model PRBS7 eye (mV) | Model PRBS15 eye (mV) | Model 12.5 Gb/s eye (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -64,7 +64,7 @@ The project's own rows are judged at the crossings too. `make crossings` runs it
 | tt_hot (tt, typical passives, 1.2 V, 100 C) | 361.87, stopped high | 0 | 462.98 | 463.46 | 463.46 | 460.68 |
 | tt_low_cold (tt, typical passives, 1.14 V, 0 C) | 376.24, stopped high | 0 | 374.99 | 343.78 | 343.57 | 351.29 |
 
-The divider holds in all four cases at every crossing, 219.70 mV at least; in the run at a2d4e42 it lost M with the clock low at the three crossings at 100 C (the design notes, div2 lost its state at 100 C with the clock low). The model's eye stays above 250 mV at every crossing; against the phases eye it reads 0.91 (ff_low_cold) to 1.07 (ss_bcs_hot). The retimed edges land 23 to 59 ps into the selector's half period at the crossings, against the 20 ps that the window asks for at each end. Three of the crossings, where the hold once failed (tt_hot, ss_bcs_hot and ff_low_hot), are corners of `signoff/bayside_mux_hold.toml`, which CI runs, and ff_wcs_hot is a corner of the project's configuration.
+`signoff sim benches/crossings.toml div2_rate --corner` at the eight crossings, run on the same cells after div2_rate joined the own benches of `make crossings`, divided 2, 5, 10 and 12.5 GHz at every one (32 of 32 points, 3 min 16 s). The divider holds in all four cases at every crossing, 219.70 mV at least; in the run at a2d4e42 it lost M with the clock low at the three crossings at 100 C (the design notes, div2 lost its state at 100 C with the clock low). The model's eye stays above 250 mV at every crossing; against the phases eye it reads 0.91 (ff_low_cold) to 1.07 (ss_bcs_hot). The retimed edges land 23 to 59 ps into the selector's half period at the crossings, against the 20 ps that the window asks for at each end. Three of the crossings, where the hold once failed (tt_hot, ss_bcs_hot and ff_low_hot), are corners of `signoff/bayside_mux_hold.toml`, which CI runs, and ff_wcs_hot is a corner of the project's configuration.
 
 The release run at 8cfe1b4 reran the rows that each planted circuit fault names, with the fault in, and each was caught:
 
@@ -74,11 +74,11 @@ The release run at 8cfe1b4 reran the rows that each planted circuit fault names,
 | `bias_fixed_leg_width` | the fixed leg of the output stage's bias mirror (in the bias cell) typed 4.8 um wide for 48 um, so that the output tail carries 3.2 mA in place of 8.6 mA at tt | the model's long eye | 106.39 mV at ss_bcs_cold (limit 250 mV), under 250 mV at all six corners |
 | `dac_missing_rail_via` (layout, in `signoff/dac.toml`) | the Via2 that joins each row's drain track to its bit's rail left out of the layout script, so that the units' drains float | LVS of the drawn DAC | caught in `signoff run signoff/dac.toml` in the CI run below |
 
-The drawn cells' own configurations each print SIGNOFF PASS at 33102c8:
+The drawn cells' own configurations each print SIGNOFF PASS, drv and dac at 33102c8 and sel2 again after its bench took div2's new M levels (`signoff run signoff/sel2.toml` on the working tree that became the commit after f31973d):
 
 | Cell | Area | Own row | Worst on the extraction |
 | --- | --- | --- | --- |
-| sel2 | 2833.8 um2 | 20 to 80% output edge into the predriver, at most 65 ps | 60.2 ps at ss_hot |
+| sel2 | 2833.8 um2 | 20 to 80% output edge into the predriver, at most 65 ps | 61.7 ps at ss_hot (60.2 ps with M at the old levels) |
 | drv | 8156.5 um2 | 20 to 80% output edge at SW = 111 into 50 ohm and 200 fF, at most 40 ps | 21.9 ps at ss_hot |
 | dac | 5784.1 um2 | smallest code step, at least 0.5 LSB | 0.995 LSB |
 
@@ -152,7 +152,7 @@ The held operating points are read at the end of a 1.2 ns transient with every i
 | --- | --- |
 | `make sim` | the prbs bench at tt: PRBS7 at 10 Gb/s, eye, bit errors, edges and power |
 | `make corners` | the prbs bench at the four corners and the trim bench at its three |
-| `make crossings` | the prbs bench, every block bench and the project's own benches (div2_hold, phases and model) at the crossings of process, passives, supply and temperature, then `bayside.timing` there |
+| `make crossings` | the prbs bench, every block bench and the project's own benches (div2_hold, phases, model and div2_rate) at the crossings of process, passives, supply and temperature, then `bayside.timing` there |
 | `make currents` | the supply current of every block at tt, added up against the supply |
 | `make mc` | the trim and dcd benches over 100 fixed-seed mismatch samples |
 | `make trim` | the production trim of a sample set, written as a table of codes |

@@ -94,3 +94,7 @@ The least margin is at ss with bcs passives at 100 C, where the held M is smalle
 The initial states of the benches (benches/divider_phase.inc, the phases bench, ckbuf_step) were moved to the new levels. With the old ones, the phases bench at ff_cold stopped on "timestep too small" at 19.24 and 19.34 ns, one run a phase; from the new levels it ran. At ss with bcs passives at 1.14 V and 100 C the phases bench then stopped the same way at 14.44 and 14.54 ns, at the T4 source, with nothing abrupt on M, S, CKL, the clock or DCK; driven through 1 kohm, as from logic, the static code pins let it run, with 0 bit errors and a 343.52 mV eye. In the failing run the saved nets were smooth up to the stop; no other net was saved.
 
 The hold row of the project's configuration now runs at all six of its corners, and at tt at 100 C and at ss and ff with bcs passives at 1.14 V and 100 C in signoff/bayside_mux_hold.toml; make crossings runs it at every crossing.
+
+## Benches that stood in for M
+
+Three benches stood in for M with sources tied to the old divider: the selector's own bench (benches/sel2_cell.sp, a 0.25 V shift and 65 ohm loads), its block bench (benches/blocks/sel2_step.sp, a 0.25 V shift and 0.3 V of swing) and the noise bench (bayside/noise.py, the same). The design review after the mend found them. They now take M's held levels at tt (0.05 V below VDD, 0.43 V of swing, 75 ohm loads and 4.7 mA from the hold bench's 394 mV). The selector's own row then reads 61.7 ps at ss_hot (60.2 before, limit 65, `signoff run signoff/sel2.toml`), and the noise estimate 185.29 uV rms (191.37 before, `make noise`). The block benches' stand-ins for ckbuf's and the latches' outputs scaled with rsil, though those loads are rppd; they now follow an rppd replica.
