@@ -13,15 +13,17 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/draw.py layout/rules.py layout/picture.py,$(wildcard layout/*.py)))
 SAMPLES ?= 10
 
-.PHONY: all sources layout extract layout-pictures sim corners crossings currents mc trim test check coil headroom timing div2-rate div2-probe clock-rsil powerup pending \
+.PHONY: all sources layout extract layout-pictures sim corners crossings currents mc trim test check coil headroom timing div2-rate div2-probe prbs-12g5 clock-rsil powerup pending \
 	eye-model trim-sweep swing-sweep noise datasheet
 
 all: sources
 
 # generated PWL data of the prbs bench
-sources: benches/prbs_sources.inc benches/phase_sources.inc
+sources: benches/prbs_sources.inc benches/phase_sources.inc benches/prbs_12g5_sources.inc
 benches/prbs_sources.inc: bayside/prbs.py
 	$(PYTHON) -m bayside.prbs $@
+benches/prbs_12g5_sources.inc: bayside/prbs.py
+	$(PYTHON) -m bayside.prbs --rate 12.5e9 --bits 250 $@
 benches/phase_sources.inc: bayside/prbs.py
 	$(PYTHON) -m bayside.prbs --raw $@
 
@@ -86,6 +88,11 @@ div2-rate: extract
 div2-probe: extract
 	$(SIGNOFF) sim $(CROSSINGS) div2_probe --corner tt_hot,ff_wcs_hot,ff_low_hot,ss_bcs_hot,ss_hot -j 5 --out build/signoff/div2_probe
 
+# the transistor prbs bench at 12.5 Gb/s and the model at tt and ss_hot, then the two side by side
+prbs-12g5: sources extract
+	-$(SIGNOFF) sim $(CROSSINGS) prbs_12g5 model --corner tt,ss_hot -j 4 --out build/signoff/prbs_12g5
+	$(PYTHON) -m bayside.rate_12g5 build/signoff/prbs_12g5
+
 # what rsil loads in the clock path would cost, from the currents of make currents
 clock-rsil: currents
 	$(PYTHON) -m bayside.clock_rsil
@@ -103,6 +110,8 @@ check:
 	cmp build/prbs_sources.inc benches/prbs_sources.inc
 	$(PYTHON) -m bayside.prbs --raw build/phase_sources.inc
 	cmp build/phase_sources.inc benches/phase_sources.inc
+	$(PYTHON) -m bayside.prbs --rate 12.5e9 --bits 250 build/prbs_12g5_sources.inc
+	cmp build/prbs_12g5_sources.inc benches/prbs_12g5_sources.inc
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m bayside.coil_q
 	$(MAKE) --no-print-directory layout extract

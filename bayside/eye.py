@@ -189,12 +189,15 @@ def main():
     parser = argparse.ArgumentParser(description="measure the prbs bench's record")
     parser.add_argument("table", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/prbs.txt)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--rate", type=float, default=1 / prbs.UI, help="serial rate in b/s (default 10 Gb/s)")
+    parser.add_argument("--bits", type=int, default=prbs.BITS, help="serial bits of the bench's sources")
     args = parser.parse_args()
     path = args.table or Path(os.environ.get("SIGNOFF_DIR", "."), "prbs.txt")
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    print(f"reading {path}", file=sys.stderr)
+    ui = 1 / args.rate
+    print(f"reading {path} at {args.rate / 1e9:g} Gb/s", file=sys.stderr)
     try:
-        figures = measure(read_table(path, COLUMNS), prbs.prbs7(prbs.BITS), vdd)
+        figures = measure(read_table(path, COLUMNS), prbs.prbs7(args.bits), vdd, tck0=prbs.FIRST_EDGE + ui, ui=ui)
     except MeasureError as error:
         print(f"prbs record failed: {error}", file=sys.stderr)
         return 1

@@ -35,6 +35,20 @@ def folded(record, found, params, count=FOLDED_BITS):
     return grid, traces.astype(np.float32)
 
 
+def rate_eye(found, eye_of):
+    """Eye in mV at the rate of a block run's parameters: eye_of(parameters), in volts, where div2
+    divides and the latches retime in the block run, and 0 where they do not.
+
+    Ideal retiming can't stand for a divider or latch that fails at the rate, so the eye is taken
+    as closed there.
+    """
+    if not found["divides"] or not found["retimes"]:
+        print(f"div2 does not divide {found['rate_hz'] / 1e9:g} GHz, or the latches do not retime it, in the "
+              "block run, so the eye is 0", file=sys.stderr)
+        return 0.0
+    return eye_of({name: value for name, value in found.items() if name != "retimes"}) * 1e3
+
+
 def report(name, value, unit=""):
     print(f"{name} = {value:.6g}")
     print(f"model {name.removesuffix('_mv').removesuffix('_ps')}: {value:.4g} {unit}".rstrip(), file=sys.stderr)
@@ -72,21 +86,15 @@ def main():
 
         print("block runs and fits at 12.5 GHz", file=sys.stderr)
         fast = model_runs.block_parameters(setting, RATE_FAST)
-        retimes = fast.pop("retimes")
-        if fast["divides"] and retimes:
-            model_sim.write_params(setting.folder / "params_12g5.txt", fast)
+
+        def short_eye(params):
+            model_sim.write_params(setting.folder / "params_12g5.txt", params)
             print("PRBS7 at 12.5 Gb/s", file=sys.stderr)
-            found = measure(model_sim.run(binary, folder, fast, short, STEP), fast, short)
-            eye_fast = found["eye"] * 1e3
-        else:
-            # Ideal retiming can't stand for a divider or latch that fails at the rate, so the
-            # eye is taken as closed there.
-            print("div2 does not divide 12.5 GHz, or the latches do not retime it, in the block run, "
-                  "so the 12.5 Gb/s eye is 0", file=sys.stderr)
-            eye_fast = 0.0
-        report("eye_12g5_mv", eye_fast, "mV")
+            return measure(model_sim.run(binary, folder, params, short, STEP), params, short)["eye"]
+
+        report("eye_12g5_mv", rate_eye(fast, short_eye), "mV")
         report("divides_12g5", fast["divides"])
-        report("retimes_12g5", retimes)
+        report("retimes_12g5", fast["retimes"])
     except (spice.SimulationError, eye.MeasureError, model_sim.ModelError, model_runs.RunError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

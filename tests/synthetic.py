@@ -37,10 +37,11 @@ def output(time, serial, amplitude=0.2, delay=60e-12, rise=30e-12, fall=30e-12, 
     return value
 
 
-def record(serial, stop=19.6e-9, odd=False, current=-0.035, vbn_end=0.5, **options):
+def record(serial, stop=19.6e-9, odd=False, current=-0.035, vbn_end=0.5, ui=prbs.UI, **options):
     time = np.arange(0.0, stop, STEP)
-    select = select_signal(time, odd=odd)
-    differential = output(time, serial, latency=prbs.LATENCY + odd, **options)
+    tck0 = prbs.FIRST_EDGE + ui
+    select = select_signal(time, tck0=tck0, ui=ui, odd=odd)
+    differential = output(time, serial, latency=prbs.LATENCY + odd, tck0=tck0, ui=ui, **options)
     vbn = np.linspace(0.5, vbn_end, len(time))
     return {
         "time": time,

@@ -83,6 +83,31 @@ def test_missing_column_fails(tmp_path):
         eye.read_table(path, eye.COLUMNS)
 
 
+def write_table(path, table):
+    names = ["time", *eye.COLUMNS]
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows) + "\n")
+
+
+def test_the_12g5_bench_record_is_measured_at_its_rate(tmp_path, monkeypatch, capsys):
+    """make prbs-12g5's post: 250 bits at 80 ps, folded on M at 12.5 GHz."""
+    serial = prbs.prbs7(250)
+    path = tmp_path / "prbs.txt"
+    write_table(path, record(serial, ui=80e-12, amplitude=0.2, rise=30e-12, fall=30e-12))
+    monkeypatch.setattr("sys.argv", ["eye", str(path), "--vdd", "1.2", "--rate", "12.5e9", "--bits", "250"])
+    assert eye.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["eye_mv"]) == pytest.approx(400, abs=1)
+    assert float(printed["bit_errors"]) == 0
+    assert float(printed["bits_compared"]) > 160
+    assert float(printed["rise_ps"]) == pytest.approx(18, abs=0.5)
+
+    # read at 10 Gb/s, M's 80 ps periods fall on the wrong clock edges, and the record fails
+    monkeypatch.setattr("sys.argv", ["eye", str(path), "--vdd", "1.2"])
+    assert eye.main() == 1
+    assert "prbs record failed" in capsys.readouterr().err
+
+
 def test_prbs7_period_and_split():
     bits = prbs.prbs7(254)
     assert bits[:127] == bits[127:]
