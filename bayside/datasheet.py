@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import netlist, spice, trim
+from . import netlist, rate_12g5, spice, trim
 from .corners import Corner
 
 COMMAND = "make datasheet"
@@ -33,6 +33,7 @@ NOISE_CELLS = ("bias", "sel2", "drv", "dac")
 TRIM_RUN = "build/signoff/trim_sweep"
 SWING_RUN = "build/signoff/swing_sweep"
 NOISE_RUN = "build/signoff/noise"
+FAST_RUN = "build/signoff/prbs_12g5"
 TRIM_TABLE = TRIM_RUN + "/spec/trim_sweep/{corner}/trim_sweep.csv"
 SWING_TABLE = f"{SWING_RUN}/spec/swing_sweep/{SWING_CORNER}/swing_sweep.csv"
 NOISE_TABLE = f"{NOISE_RUN}/spec/noise/{NOISE_CORNER}/noise.csv"
@@ -270,6 +271,18 @@ def read_noise(sources):
     return figures, path, netlist_label(sources.path(f"{NOISE_RUN}/netlists"), NOISE_CELLS)[0]
 
 
+def read_fast(sources):
+    """The transistor prbs bench at 12.5 Gb/s and the model's eye_12g5 of make prbs-12g5, at each of its corners."""
+    folder = sources.path(FAST_RUN)
+    found = {}
+    for corner in rate_12g5.CORNERS:
+        try:
+            found[corner] = rate_12g5.corner(folder, corner)
+        except rate_12g5.RecordError as error:
+            raise SourceError(folder, str(error)) from None
+    return found, folder, netlist_label(folder / "netlists", ALL_CELLS)[0]
+
+
 def read_currents(sources):
     path = sources.path(CURRENT_TABLE)
     rows = read_csv(path, ["block", "mA", "corner"])
@@ -470,6 +483,21 @@ def compose(sources, found):
         short = at_corner(eye_rows["eye_model_corners"], corner, values_path)
         body.append((corner, f"{transistor:.5g}", f"{short:.5g}", f"{short / transistor:.3f}", f"{long:.5g}", f"{long / transistor:.3f}"))
     lines += [table(["Corner", "Transistors, PRBS7 (mV)", "Model, PRBS7 (mV)", "Ratio to transistors", "Model, PRBS15 (mV)", "Ratio to transistors"], body), ""]
+    fast, _, fast_label = found["fast"]
+    lines += [f"At 12.5 Gb/s (a 12.5 GHz clock and 6.25 Gb/s streams) the prbs bench runs its PRBS7 record on transistors "
+              f"({fast_label}) at {' and '.join(fast)}, beside the model's 12.5 Gb/s eye of the same run. The model reads 0 where "
+              "div2 does not divide 12.5 GHz or the latches do not retime it in its block run. No row of the specification judges the "
+              "transistor run.", ""]
+    body = []
+    for corner, (bench, model, _) in fast.items():
+        edges = [f"{bench[key]:.4g}" if key in bench else "none" for key in ("rise_ps", "fall_ps")]
+        retimed = "yes" if model["retimes_12g5"] else "no" if model["divides_12g5"] else "does not divide"
+        body.append((corner, f"{bench['eye_mv']:.5g}", f"{bench['bit_errors']:.0f} of {bench['bits_compared']:.0f}", *edges,
+                     f"{model['eye_12g5_mv']:.5g}", retimed))
+    lines += [table(["Corner", "Transistors (mV)", "Bit errors", "Rise (ps)", "Fall (ps)", "Model (mV)", "Model block run retimes"],
+                    body), ""]
+    lines += [f"{corner}: {note}" for corner, (_, _, note) in fast.items() if note]
+    lines += [""] * any(note for _, _, note in fast.values())
     lines += [f"The pictures are drawn by `python3 -m bayside.plot_eye` from the prbs records of the sign-off run, at tt and at "
               f"{found['worst_eye']}, where the transistor eye is smallest ({label}).", ""]
     lines += [f"![Eye at {name}]({picture})" for name, picture, _ in found["eye_pictures"]]
@@ -542,6 +570,8 @@ def compose(sources, found):
           for corner, (_, _, path) in trims.items()],
         *[(f"Eye picture at {name}", f"`signoff run {CONFIG}`, drawn by plot_eye", f"{relative(path, sources)}", written(path))
           for name, _, path in found["eye_pictures"]],
+        *[(f"Eye at 12.5 Gb/s at {corner}", "`make prbs-12g5`", f"{relative(found['fast'][1], sources)}/spec/{{prbs_12g5,model}}/{corner}",
+           written(found["fast"][1] / "spec/prbs_12g5" / corner / "post.log")) for corner in found["fast"][0]],
         ("Output swing", "`make swing-sweep`", f"{relative(found['swing'][1], sources)}", written(found["swing"][1])),
         ("Power by block", "`make currents`", f"{relative(found['currents'][2], sources)}", written(found["currents"][2])),
         ("Output noise", "`make noise`", f"{relative(found['noise'][1], sources)}", written(found["noise"][1])),
@@ -563,9 +593,10 @@ def generate(sources):
     report = read_json(sources.path(f"{RUN}/report.json"))
     if "verdict" not in report:
         raise SourceError(sources.path(f"{RUN}/report.json"), "lacks the verdict")
-    print("reading the trim sweep, swing sweep, noise, currents and drawn cells")
+    print("reading the trim sweep, swing sweep, noise, currents, the 12.5 Gb/s run and drawn cells")
     found = {"rows": rows, "label": label, "corners": corners_table, "report": report, "trim": read_trim(sources),
              "swing": read_swing(sources), "noise": read_noise(sources), "currents": read_currents(sources), "areas": read_areas(sources),
+             "fast": read_fast(sources),
              "pending": read_pending(sources)}
     for corner in [*TRIM_CORNERS, found["currents"][1]]:
         if corner not in corners_table:

@@ -1,4 +1,4 @@
-"""The transistor prbs bench at 12.5 Gb/s beside the model's 12.5 Gb/s eye, from one make prbs-12g5 run."""
+"""Transistor and model eyes at 12.5 Gb/s."""
 
 import argparse
 import math

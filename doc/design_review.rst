@@ -235,8 +235,11 @@ marked as such.
        ``eye_model_corners`` and ``eye`` give the ratio at every corner
        (0.971 at ss_bcs_cold, 1.035 at ss_hot, in the release run at
        8cfe1b4 that the README names), and ``eye_12g5`` reads 0 at ss_hot, where the latches do not
-       retime 12.5 GHz. The transistor prbs bench at 12.5 Gb/s as a make
-       target is later work.
+       retime 12.5 GHz. ``make prbs-12g5`` runs the transistor prbs bench
+       at 12.5 Gb/s at tt and ss_hot beside the model (at 535fa90: 359.87
+       against 396.39 mV at tt, a ratio of 1.101, and 43 bit errors in 167
+       against the model's 0 at ss_hot); ``tests/test_model_rate.py`` holds
+       the model's 12.5 Gb/s eye to synthetic div2 block records.
    * - E3
      - A layout fault whose build step runs its own check is counted as no
        catch.

@@ -35,7 +35,8 @@ def build_tree(tmp_path):
     place("datasheet_values.csv", run / "spec/values.csv")
     place("datasheet_report.json", run / "report.json")
     for folder, cells in ((run, datasheet.ALL_CELLS), (root / datasheet.TRIM_RUN, datasheet.ALL_CELLS),
-                          (root / datasheet.SWING_RUN, datasheet.ALL_CELLS), (root / datasheet.NOISE_RUN, datasheet.NOISE_CELLS)):
+                          (root / datasheet.SWING_RUN, datasheet.ALL_CELLS), (root / datasheet.NOISE_RUN, datasheet.NOISE_CELLS),
+                          (root / datasheet.FAST_RUN, datasheet.ALL_CELLS)):
         for cell in cells:
             path = folder / "netlists" / (f"{cell}.spice" if cell in datasheet.DRAWN else f"{cell}.schematic.spice")
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -48,6 +49,10 @@ def build_tree(tmp_path):
     place("datasheet_noise.csv", root / datasheet.NOISE_TABLE)
     place("datasheet_currents.csv", root / datasheet.CURRENT_TABLE)
     place("datasheet_pending", root / datasheet.PENDING)
+    fast = root / datasheet.FAST_RUN
+    for corner in ("tt", "ss_hot"):
+        place(f"datasheet_fast_bench_{corner}.log", fast / "spec/prbs_12g5" / corner / "post.log")
+        place(f"datasheet_fast_model_{corner}.log", fast / "spec/model" / corner / "command.log")
     write_record(run / "spec/prbs/tt/prbs.txt", 0.2)
     write_record(run / f"spec/prbs/{WORST_EYE}/prbs.txt", 0.14)
 
@@ -91,6 +96,12 @@ def test_complete_sources_give_the_expected_figures(tree):
     assert "| tt | 425.89 | 410 | 0.963 | 402 | 0.944 |" in text
     assert "| ss_hot | 281.5 | 265 | 0.941 | 263 | 0.934 |" in text
     assert "| ff_cold | 498.25 | 468 | 0.939 | 471 | 0.945 |" in text
+
+    # check the 12.5 Gb/s run, its failure at ss_hot included
+    assert "| tt | 359.87 | 0 of 167 | 27.51 | 27.44 | 341.5 | yes |" in text
+    assert "| ss_hot | -151.2 | 24 of 167 | none | none | 0 | no |" in text
+    assert "ss_hot: no edge times: the edge before the bit at 7.120 ns" in text
+    assert "| Eye at 12.5 Gb/s at ss_hot | `make prbs-12g5` |" in text
 
     # check the open items
     assert "| hold-hot | the divider loses its state at 100 C with the clock held low (-30.8 mV against 150) |" in text
@@ -141,12 +152,23 @@ def test_a_garbled_trim_table_fails(tree, capsys):
 
 
 @pytest.mark.parametrize("missing", [datasheet.NOISE_TABLE, datasheet.CURRENT_TABLE, "build/signoff/dac/report.json",
-                                     f"{datasheet.RUN}/spec/prbs/{WORST_EYE}/prbs.txt", f"{datasheet.RUN}/netlists/drv.spice"])
+                                     f"{datasheet.RUN}/spec/prbs/{WORST_EYE}/prbs.txt", f"{datasheet.RUN}/netlists/drv.spice",
+                                     f"{datasheet.FAST_RUN}/spec/model/ss_hot/command.log",
+                                     f"{datasheet.FAST_RUN}/spec/prbs_12g5/tt/post.log"])
 def test_a_missing_source_fails(tree, missing, capsys):
     (tree / missing).unlink()
     status, doc = generate(tree)
     assert status == 1
     assert Path(missing).parent.name in capsys.readouterr().err
+    assert not (doc / "datasheet.md").exists()
+
+
+def test_a_missing_value_of_the_12g5_run_fails(tree, capsys):
+    path = tree / datasheet.FAST_RUN / "spec/prbs_12g5/ss_hot/post.log"
+    path.write_text(path.read_text().replace("bit_errors = 24\n", ""))
+    status, doc = generate(tree)
+    assert status == 1
+    assert "lacks bit_errors" in capsys.readouterr().err
     assert not (doc / "datasheet.md").exists()
 
 

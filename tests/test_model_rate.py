@@ -1,8 +1,7 @@
-"""The model's div2 block record at 12.5 GHz: known swing and edge back, and eye 0 where it does not divide.
+"""Model parameters from div2 block records at 12.5 GHz."""
 
-The records are synthetic tables in the columns of the model's timing run (model_runs.timing_deck),
-so that timing_record, block_parameters and the bench's rate_eye read them as they read ngspice's.
-"""
+# The records are synthetic tables in the columns of the model's timing run, so that
+# timing_record, block_parameters and rate_eye read them as they read ngspice's.
 
 import numpy as np
 import pytest

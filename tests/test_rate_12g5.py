@@ -1,4 +1,4 @@
-"""make prbs-12g5's comparison: the bench's figures beside the model's, and a missing figure fails."""
+"""Comparison of make prbs-12g5."""
 
 import pytest
 
