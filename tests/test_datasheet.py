@@ -98,9 +98,9 @@ def test_complete_sources_give_the_expected_figures(tree):
     assert "| ff_cold | 498.25 | 468 | 0.939 | 471 | 0.945 |" in text
 
     # check the 12.5 Gb/s run, its failure at ss_hot included
-    assert "| tt | 359.87 | 0 of 167 | 27.51 | 27.44 | 341.5 | yes |" in text
-    assert "| ss_hot | -151.2 | 24 of 167 | none | none | 0 | no |" in text
-    assert "ss_hot: no edge times: the edge before the bit at 7.120 ns" in text
+    assert "| tt | 359.87 | 0 of 167 | 27.51 | 27.44 | 341.5 | 0.949 | yes |" in text
+    assert "| ss_hot | -151.2 | 24 of 167 | none | none | 0 | none | no |" in text
+    assert "At ss_hot no edge was timed, because the edge before the bit at 7.120 ns does not cross 20 and 80%." in text
     assert "| Eye at 12.5 Gb/s at ss_hot | `make prbs-12g5` |" in text
 
     # check the open items
