@@ -1,16 +1,10 @@
-"""What rsil loads in the clock path would cost, from measured numbers.
+"""Cost of rsil loads in the clock path."""
 
-The loads of ckbuf, div2 and the latches are rppd. This reads, on the schematic of every cell:
-1. how far rppd and rsil move from typical at 100 C with wcs passives and at 0 C with bcs passives,
-   from the resistance of each at the size of div2's master load;
-2. the 20 to 80% edges, time constants (edge / ln 4) and swings of the clock-path nodes at tt, with
-   every clock-path load at its value and at 1.40 times it, that is rsil of today's typical
-   resistance read at 100 C with wcs passives, at today's currents;
-3. the current and power at tt of a bias that holds each swing with rsil loads sized so that their
-   resistance at 100 C with wcs passives is today's rppd there, so that no edge is slower than today:
-   the loads are then the rppd-to-rsil spread smaller at typical, and the currents as much larger.
-The clock-path currents come from make currents (build/currents/currents.csv).
-"""
+# The loads of ckbuf, div2 and the latches are rppd. This reads, on the schematic of every cell,
+# how far rppd and rsil move from typical at the passives' corners, the clock-path edges and swings
+# at tt with every clock-path load at 1.40 times its value (rsil of today's typical resistance read
+# at 100 C with wcs passives), and the current and power at tt of a bias that holds each swing with
+# rsil loads no slower at 100 C than today's rppd. The clock-path currents come from make currents.
 
 import argparse
 import csv
@@ -149,13 +143,13 @@ def clock_current():
 
 
 def main():
-    argparse.ArgumentParser(description=__doc__.split("\n")[0]).parse_args()
+    argparse.ArgumentParser(description=__doc__.strip()).parse_args()
     try:
         currents = clock_current()
         spread = resistances()
         runs = {factor: transient(factor) for factor in (1.0, SCALE)}
     except (spice.SimulationError, eye.MeasureError) as error:
-        print(f"clock_rsil: failed: {error}")
+        print(f"clock_rsil: failed: {error}", file=sys.stderr)
         return 1
     print("Resistor of div2's master load size (ohm):")
     for corner, label in SPREAD_CORNERS.items():

@@ -491,10 +491,9 @@ def compose(sources, found):
     body = []
     for corner, (bench, model, _) in fast.items():
         edges = [f"{bench[key]:.4g}" if key in bench else "none" for key in ("rise_ps", "fall_ps")]
-        retimed = "yes" if model["retimes_12g5"] else "no" if model["divides_12g5"] else "does not divide"
         ratio = f"{model['eye_12g5_mv'] / bench['eye_mv']:.3f}" if bench["eye_mv"] > 0 and model["eye_12g5_mv"] > 0 else "none"
         body.append((corner, f"{bench['eye_mv']:.5g}", f"{bench['bit_errors']:.0f} of {bench['bits_compared']:.0f}", *edges,
-                     f"{model['eye_12g5_mv']:.5g}", ratio, retimed))
+                     f"{model['eye_12g5_mv']:.5g}", ratio, rate_12g5.retimed(model)))
     lines += [table(["Corner", "Transistors (mV)", "Bit errors", "Rise (ps)", "Fall (ps)", "Model (mV)", "Ratio to transistors",
                      "Model block run retimes"], body), ""]
     lines += [f"At {corner} no edge was timed, because {note.removeprefix('no edge times: ')}." for corner, (_, _, note) in fast.items()

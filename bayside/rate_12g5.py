@@ -48,13 +48,17 @@ def corner(folder, name):
     return bench, model, edges[0] if edges else ""
 
 
+def retimed(model):
+    """What the model's block run did at 12.5 GHz."""
+    return "yes" if model["retimes_12g5"] else "no" if model["divides_12g5"] else "does not divide"
+
+
 def row(name, bench, model):
     def value(key, unit=""):
         return f"{bench[key]:.2f}{unit}" if key in bench else "none"
 
-    retimed = "yes" if model["retimes_12g5"] else "no" if model["divides_12g5"] else "does not divide"
     cells = [name, f"{bench['eye_mv']:.2f}", f"{bench['bit_errors']:.0f} of {bench['bits_compared']:.0f}",
-             value("rise_ps"), value("fall_ps"), value("swing_mv"), f"{model['eye_12g5_mv']:.2f}", retimed]
+             value("rise_ps"), value("fall_ps"), value("swing_mv"), f"{model['eye_12g5_mv']:.2f}", retimed(model)]
     return "| " + " | ".join(cells) + " |"
 
 

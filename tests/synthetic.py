@@ -7,6 +7,15 @@ from bayside import prbs
 STEP = 0.25e-12
 
 
+def ramps(time, moments, signs, amplitude, edge):
+    """-amplitude until the first moment, then a linear ramp of 20 to 80% time edge at each moment."""
+    full = edge / 0.6
+    value = np.full_like(time, -amplitude if signs[0] > 0 else amplitude)
+    for moment, sign in zip(moments, signs):
+        value += 2 * amplitude * sign * np.clip((time - moment + full / 2) / full, 0, 1)
+    return value
+
+
 def select_signal(time, tck0=prbs.TCK0, ui=prbs.UI, delay=30e-12, odd=False):
     """M as a square wave that rises after even clock edges (after odd ones when odd)."""
     passed = np.floor((time - tck0 - delay) / ui).astype(int)

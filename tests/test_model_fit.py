@@ -5,19 +5,11 @@ import numpy as np
 import pytest
 
 from bayside import model_fit, model_runs
+from synthetic import ramps
 
 UI = 100e-12
 FIRST_EDGE = 20e-12
 STEP = 0.5e-12
-
-
-def ramps(time, moments, signs, amplitude, edge):
-    """-amplitude until the first moment, then a linear ramp of 20 to 80% time edge at each moment."""
-    full = edge / 0.6
-    value = np.full_like(time, -amplitude if signs[0] > 0 else amplitude)
-    for moment, sign in zip(moments, signs):
-        value += 2 * amplitude * sign * np.clip((time - moment + full / 2) / full, 0, 1)
-    return value
 
 
 def select_record(delay=40e-12, amplitude=0.4, edge=30e-12, stop=4e-9, period=UI, odd=True):

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from bayside import model_bench, model_runs
+from synthetic import ramps
 
 RATE = 12.5e9
 PERIOD = 1 / RATE
@@ -18,15 +19,6 @@ SWING = 0.181
 EDGE = 35e-12
 M_DELAY = 30e-12
 LANDINGS = (25e-12, 45e-12)
-
-
-def ramps(time, moments, signs, amplitude, edge):
-    """-amplitude (or +amplitude) until the first moment, then a linear ramp of 20 to 80% time edge at each."""
-    full = edge / 0.6
-    value = np.full_like(time, -amplitude if signs[0] > 0 else amplitude)
-    for moment, sign in zip(moments, signs):
-        value += 2 * amplitude * sign * np.clip((time - moment + full / 2) / full, 0, 1)
-    return value
 
 
 def table(select_swing=SWING, divides=True, landings=LANDINGS):
