@@ -206,4 +206,4 @@ Block benches in `benches/blocks` run one block at a time, each with a copy or a
 
 `.ci/run` installs the Python packages and any missing Debian tools, then runs `make check`. It expects `signoff`, ngspice, KLayout, Verilator and the PDK from the build machine's image, and stops with a message when one is missing.
 
-A `.ci/run` in a clean clone with an empty HOME at a5e3bc6, with the model bench at every corner, the hold row at the six corners of the project's configuration and at the three of `signoff/bayside_mux_hold.toml`, and the two circuit faults rerun in, took 12 min 47.2 s on an 8-core machine and 79.7 minutes of processor time (4676 s user, 109 s system, from `/usr/bin/time -v`), with the machine otherwise idle. Every configuration printed SIGNOFF PASS (bayside_mux, bayside_mux_hold, sel2, drv and dac), 165 pytest cases passed, both circuit faults and the layout fault were caught, the selector's own row read 61.7 ps, and the macro's figures are the same, value for value, as those of the release run at 8cfe1b4 that the results above quote. `make datasheet` in that clone after the run stopped on its first missing source, the trim sweep, and wrote nothing. The runs before it, at 2563f30 and 8db087f, took 16 min 16.8 s and 102.5 minutes, and 15 min 03.3 s and 94.7 minutes.
+A `.ci/run` in a clean clone with an empty HOME at b611313, with the model bench at every corner, the hold row at the six corners of the project's configuration and at the three of `signoff/bayside_mux_hold.toml`, and the two circuit faults rerun in, took 12 min 05.6 s on an 8-core machine and 77.1 minutes of processor time (4522 s user, 104 s system, from `/usr/bin/time -v`), with the machine otherwise idle. Every configuration printed SIGNOFF PASS (bayside_mux, bayside_mux_hold, sel2, drv and dac), 165 pytest cases passed, both circuit faults and the layout fault were caught, the selector's own row read 61.7 ps, and the macro's figures are the same, value for value, as those of the release run at 8cfe1b4 that the results above quote. The run before it, at a5e3bc6, took 12 min 47.2 s and 79.7 minutes, with the same figures, and `make datasheet` in that clone after the run stopped on its first missing source, the trim sweep, and wrote nothing. The runs at 2563f30 and 8db087f took 16 min 16.8 s and 102.5 minutes, and 15 min 03.3 s and 94.7 minutes.
