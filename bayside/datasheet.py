@@ -3,6 +3,7 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import json
 import math
 import os
@@ -144,9 +145,12 @@ def read_json(path):
     if not path.is_file():
         raise SourceError(path, "missing")
     try:
-        return json.loads(path.read_text())
+        data = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise SourceError(path, f"unreadable: {error}") from None
+    if not isinstance(data, dict):
+        raise SourceError(path, "holds no JSON object")
+    return data
 
 
 def read_toml(path, root, seen=()):
@@ -315,16 +319,93 @@ def read_pending(sources):
     return items
 
 
-def read_areas(sources):
+@dataclass
+class Drawn:
+    area: float
+    verdict: str
+    path: Path
+    report: dict
+
+    @property
+    def own_rows(self):
+        """The spec items of the cell's own run, each cut to its worst value."""
+        items = check_of(self.report, "spec").get("items", [])
+        shown = [f"{item['name']}: {str(item.get('text', '')).split('; ')[0]}" for item in items
+                 if isinstance(item, dict) and "name" in item and "/" not in item["name"] and item["name"] != "run"]
+        return "; ".join(shown).replace("|", "\\|") or "not recorded"
+
+
+def read_drawn(sources):
+    """Area, verdict and own rows of each drawn cell, from the report of its own sign-off run."""
     found = {}
     for cell in DRAWN:
         path = sources.path(f"build/signoff/{cell}/report.json")
         report = read_json(path)
         figures, verdict = report.get("figures", {}), report.get("verdict")
-        if f"{cell}.area_um2" not in figures or verdict is None:
+        if not isinstance(figures, dict) or f"{cell}.area_um2" not in figures or verdict is None:
             raise SourceError(path, f"lacks the figure {cell}.area_um2 or the verdict")
-        found[cell] = (number(figures[f"{cell}.area_um2"], path), verdict, path)
+        found[cell] = Drawn(number(figures[f"{cell}.area_um2"], path), verdict, path, report)
     return found
+
+
+def check_of(report, name):
+    checks = report.get("checks")
+    found = checks.get(name) if isinstance(checks, dict) else None
+    return found if isinstance(found, dict) else {}
+
+
+def check_making(report, figure):
+    """The check whose figures hold the named one."""
+    checks = report.get("checks")
+    if not isinstance(checks, dict):
+        return None
+    return next((name for name, result in checks.items() if isinstance(result, dict) and figure in result.get("figures", {})), None)
+
+
+def signoff_command(config, report):
+    """The sign-off run that wrote a report, as far as the report records it."""
+    release = report.get("release")
+    text = f"`signoff run {config}{' --release' * (release is True)}`"
+    if not isinstance(release, bool):
+        text += ", release flag not recorded"
+    if isinstance(report.get("version"), str):
+        text += f", signoff {report['version']}"
+    return text
+
+
+def check_time(report, name):
+    seconds = check_of(report, name).get("seconds") if name else None
+    if not isinstance(seconds, (int, float)) or isinstance(seconds, bool):
+        return "not recorded"
+    return f"{name} check, {seconds:g} s"
+
+
+def hashed_inputs(report, root):
+    """Whether the project files that a sign-off run read still hold what it hashed."""
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        return "not recorded"
+
+    def digest(name):
+        path = Path(root) / name
+        return hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else None
+
+    changed = [name for name, recorded in inputs.items() if digest(name) != recorded]
+    read = "project file that it read" if len(inputs) == 1 else f"{len(inputs)} project files that it read"
+    if not changed:
+        return f"not recorded; the {read} {'is' if len(inputs) == 1 else 'are'} unchanged"
+    names = ", ".join(changed[:4]) + f" and {len(changed) - 4} more" * (len(changed) > 4)
+    verb = "has" if len(changed) == 1 else "have"
+    share = "the" if len(changed) == len(inputs) else f"{len(changed)} of the"
+    return f"not recorded; {share} {read} {verb} changed since ({names})"
+
+
+def fault_rows(config, report):
+    """The planted faults of a sign-off run, as its faults check reports them."""
+    outcome = {"pass": "caught", "fail": "not caught", "error": "did not run"}
+    return [(item["name"], f"`{config}`", outcome.get(item.get("status"), str(item.get("status"))),
+             str(item.get("text", "")).replace("|", "\\|"))
+            for item in check_of(report, "faults").get("items", []) if isinstance(item, dict) and "name" in item]
 
 
 def revision():
@@ -454,7 +535,7 @@ def compose(sources, found):
         "",
         "## Specification",
         "",
-        f"Each row below gives the worst value of the sign-off run (`signoff run {CONFIG}`, verdict {report['verdict']}) over the "
+        f"Each row below gives the worst value of the sign-off run ({signoff_command(CONFIG, report)}, verdict {report['verdict']}) over the "
         "row's corners, conditions and mismatch samples. A row without a limit gives the range of its values. Rows marked model "
         f"come from the real-number model, and the others from transistors, {label}.",
         "",
@@ -549,10 +630,11 @@ def compose(sources, found):
 
     # drawn cells
     lines += ["## Drawn cells", "",
-              "Area is reported and never binding.", "",
-              table(["Cell", "Area (um2)", "Own configuration's verdict"],
-                    [(cell, f"{area:.1f}", verdict) for cell, (area, verdict, _) in found["areas"].items()]), ""]
-    lines += [f"![Layout of {cell}](layout_{cell}.png)" for cell in found["areas"]]
+              "Area is reported and never binding. Each drawn cell also has a sign-off configuration of its own, whose rows judge that "
+              "cell alone on its extraction, and the worst of each row is given as the cell's own run reports it.", "",
+              table(["Cell", "Area (um2)", "Own configuration's verdict", "Own rows, worst"],
+                    [(cell, f"{drawn.area:.1f}", drawn.verdict, drawn.own_rows) for cell, drawn in found["drawn"].items()]), ""]
+    lines += [f"![Layout of {cell}](layout_{cell}.png)" for cell in found["drawn"]]
     lines += [""]
 
     # open items
@@ -562,23 +644,39 @@ def compose(sources, found):
               "list after every sign-off run.", ""]
     lines += [table(["Item", "Reason"], found["pending"]) if found["pending"] else "None.", ""]
 
-    # sources
+    # sources, with what each run records of itself
+    release = (signoff_command(CONFIG, report), hashed_inputs(report, sources.root), check_time(report, "spec"))
+    unrecorded = ("not recorded", "not recorded")
     sources_rows = [
-        ("Specification, eye", f"`signoff run {CONFIG}`", f"{relative(values_path, sources)}", written(values_path)),
-        *[(f"Area of {cell}", f"`signoff run signoff/{cell}.toml`", f"{relative(path, sources)}", written(path))
-          for cell, (_, _, path) in found["areas"].items()],
-        *[(f"Trim transfer at {corner}", "`make trim-sweep`", f"{relative(path, sources)}", written(path))
+        ("Specification, eye", *release, relative(values_path, sources), written(values_path)),
+        *[(f"Area and own rows of {cell}", signoff_command(f"signoff/{cell}.toml", drawn.report), hashed_inputs(drawn.report, sources.root),
+           check_time(drawn.report, check_making(drawn.report, f"{cell}.area_um2")), relative(drawn.path, sources), written(drawn.path))
+          for cell, drawn in found["drawn"].items()],
+        *[(f"Trim transfer at {corner}", "`make trim-sweep`", *unrecorded, relative(path, sources), written(path))
           for corner, (_, _, path) in trims.items()],
-        *[(f"Eye picture at {name}", f"`signoff run {CONFIG}`, drawn by plot_eye", f"{relative(path, sources)}", written(path))
+        *[(f"Eye picture at {name}", f"{release[0]}, drawn by plot_eye", *release[1:], relative(path, sources), written(path))
           for name, _, path in found["eye_pictures"]],
-        *[(f"Eye at 12.5 Gb/s at {corner}", "`make prbs-12g5`", f"{relative(found['fast'][1], sources)}/spec/{{prbs_12g5,model}}/{corner}",
-           written(found["fast"][1] / "spec/prbs_12g5" / corner / "post.log")) for corner in found["fast"][0]],
-        ("Output swing", "`make swing-sweep`", f"{relative(found['swing'][1], sources)}", written(found["swing"][1])),
-        ("Power by block", "`make currents`", f"{relative(found['currents'][2], sources)}", written(found["currents"][2])),
-        ("Output noise", "`make noise`", f"{relative(found['noise'][1], sources)}", written(found["noise"][1])),
-        ("Open items", "the project's list", f"{relative(pending, sources)}", written(pending)),
+        *[(f"Eye at 12.5 Gb/s at {corner}", "`make prbs-12g5`", *unrecorded,
+           f"{relative(found['fast'][1], sources)}/spec/{{prbs_12g5,model}}/{corner}", written(found["fast"][1] / "spec/prbs_12g5" / corner / "post.log"))
+          for corner in found["fast"][0]],
+        ("Output swing", "`make swing-sweep`", *unrecorded, relative(found["swing"][1], sources), written(found["swing"][1])),
+        ("Power by block", "`make currents`", *unrecorded, relative(found["currents"][2], sources), written(found["currents"][2])),
+        ("Output noise", "`make noise`", *unrecorded, relative(found["noise"][1], sources), written(found["noise"][1])),
+        ("Open items", "the project's list", f"read at {found['revision']}", "not a run", relative(pending, sources), written(pending)),
     ]
-    lines += ["## Sources", "", table(["Figures", "Run", "File", "Written"], sources_rows), ""]
+    lines += ["## Sources", "",
+              "signoff records no revision. The report of a sign-off run holds a SHA-256 hash of each project file that the run took as input, "
+              "and the Revision column compares those hashes with the files of this datasheet's revision. The report also gives the wall "
+              "time of each of its checks. The runs of `signoff sim` and `make currents` record neither, and Written is the time of the "
+              "file itself.", "",
+              table(["Figures", "Run", "Revision", "Time recorded", "File", "Written"], sources_rows), ""]
+
+    # planted faults
+    faults = [row for config, owner in [(CONFIG, report), *[(f"signoff/{cell}.toml", drawn.report) for cell, drawn in found["drawn"].items()]]
+              for row in fault_rows(config, owner)]
+    lines += ["A sign-off run plants the faults that its configuration lists and reruns the check that each names. The reports read here "
+              "record these:", "",
+              table(["Fault", "Configuration", "Result", "Report"], faults) if faults else "No report records a planted fault.", ""]
     return "\n".join(lines)
 
 
@@ -596,7 +694,7 @@ def generate(sources):
         raise SourceError(sources.path(f"{RUN}/report.json"), "lacks the verdict")
     print("reading the trim sweep, swing sweep, noise, currents, the 12.5 Gb/s run and drawn cells")
     found = {"rows": rows, "label": label, "corners": corners_table, "report": report, "trim": read_trim(sources),
-             "swing": read_swing(sources), "noise": read_noise(sources), "currents": read_currents(sources), "areas": read_areas(sources),
+             "swing": read_swing(sources), "noise": read_noise(sources), "currents": read_currents(sources), "drawn": read_drawn(sources),
              "fast": read_fast(sources),
              "pending": read_pending(sources)}
     for corner in [*TRIM_CORNERS, found["currents"][1]]:

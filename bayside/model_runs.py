@@ -152,7 +152,7 @@ def top_loads():
 
 
 def chain_common(code):
-    return [*supplies(code), "xbias vdd vss iref sw0 sw1 sw2 vbn vbns bias",
+    return [*supplies(code), "xbias vdd vss iref sw0 sw1 sw2 vbn vbns vbnl bias",
             "xdrv vdd vss sop son outp outn vbn vbns lpdp lpdn loutp loutn drv",
             "xdac vdd vss t0 t1 t2 t3 t4 dacp dacn vbn dac",
             "vdacp outp dacp 0", "vdacn outn dacn 0", *top_loads(),
@@ -179,7 +179,7 @@ def chain_deck(levels, vdd, prefix):
               f"bap ap_src 0 v = {data_mid:.6g} + v(x)/2", f"ban an_src 0 v = {data_mid:.6g} - v(x)/2",
               f"vheldp bp_src 0 {data_mid + zero / 2:.6g}", f"vheldn bn_src 0 {data_mid - zero / 2:.6g}",
               "rap ap_src ap 50", "ran an_src an 50", "rbp bp_src bp 50", "rbn bn_src bn 50",
-              "xsel vdd vss ap an bp bn sp sn sop son lsop lson vbn sel2"]
+              "xsel vdd vss ap an bp bn sp sn sop son lsop lson vbnl sel2"]
     ammeters = " ".join(f"i(vam{net})" for net in sorted(COILS))
     lines += [f".save v(vdd) v(ap) v(an) v(sp) v(sn) v(sop) v(son) v(xdrv.pdp) v(xdrv.pdn) v(outp) v(outn) "
               f"{ammeters} i(vlinep) i(vlinen) i(vdacp) i(vdacn)"]

@@ -20,9 +20,9 @@ PATH_COILS = 6
 # D0' selected and at one: the output must sit well above zero
 HELD_MIN = 0.1
 
-# select held at the levels of M held at tt: 0.05 V below VDD and 0.43 V of swing
-SELECT_SHIFT = 0.05
-SELECT_SWING = 0.43
+# select held at the levels of div2's shifted M held at tt: 0.29 V below VDD and 0.38 V of swing
+SELECT_SHIFT = 0.29
+SELECT_SWING = 0.38
 
 
 class NoiseError(RuntimeError):

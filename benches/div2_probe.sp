@@ -1,10 +1,10 @@
 * div2 probe: whole macro, data held, clock held low (the master holding)
 * Prints, 2.9 ns after the operating point, the clock levels at div2's clock pairs, the master's
 * tail node, the overdrive (VGS less the model's threshold) and current of the master's off clock
-* device, the currents of its on clock device, data pair and cross pair, and M. Then a differential
-* current into M is swept from 2 mA aiding the held state to 3 mA against it, 0.25 mA a
-* nanosecond, and the current at which M last falls through zero is the hold margin: near zero or
-* negative where the master no longer holds.
+* device, the currents of its on clock device, data pair and cross pair, and the master's own
+* outputs XP - XN. Then a differential current into XP and XN is swept from 2 mA aiding the held
+* state to 3 mA against it, 0.25 mA a nanosecond, and the current at which XP - XN last falls
+* through zero is the hold margin: near zero or negative where the master no longer holds.
 .include ../cells/bayside_mux.sp
 
 * supply, reference and codes
@@ -46,22 +46,22 @@ cloadn outn 0 200f
 cdckp dckp 0 50f
 cdckn dckn 0 50f
 
-* current out of MP and into MN, against M high: 0 to 3 ns, then to -2 mA (aiding) by 5 ns,
-* then to +3 mA by 25 ns, 0.25 mA a nanosecond
-imarg xdut.mp xdut.mn pwl(0 0 3n 0 5n -2m 25n 3m)
+* current out of the master's XP and into XN, against its held state: 0 to 3 ns, then to
+* -2 mA (aiding) by 5 ns, then to +3 mA by 25 ns, 0.25 mA a nanosecond
+imarg xdut.xdiv.xp xdut.xdiv.xn pwl(0 0 3n 0 5n -2m 25n 3m)
 
 * M high and the slave low
 .include divider_phase.inc
 
 .option method=gear reltol=1e-4
-.save v(xdut.mp) v(xdut.mn) v(xdut.cip) v(xdut.cin) v(xdut.xdiv.tm)
+.save v(xdut.xdiv.xp) v(xdut.xdiv.xn) v(xdut.cip) v(xdut.cin) v(xdut.xdiv.tm)
 .save @n.xdut.xdiv.xmcp.nsg13_lv_nmos[ids] @n.xdut.xdiv.xmcn.nsg13_lv_nmos[ids]
 .save @n.xdut.xdiv.xmdp.nsg13_lv_nmos[ids] @n.xdut.xdiv.xmdn.nsg13_lv_nmos[ids]
 .save @n.xdut.xdiv.xmxp.nsg13_lv_nmos[ids] @n.xdut.xdiv.xmxn.nsg13_lv_nmos[ids]
 .save @n.xdut.xdiv.xmcp.nsg13_lv_nmos[vth]
 .control
 tran 10p 25n
-let m = v(xdut.mp) - v(xdut.mn)
+let m = v(xdut.xdiv.xp) - v(xdut.xdiv.xn)
 let ov = v(xdut.cip) - v(xdut.xdiv.tm) - @n.xdut.xdiv.xmcp.nsg13_lv_nmos[vth]
 meas tran m_at find m at=2.9n
 meas tran ck_low_v find v(xdut.cip) at=2.9n

@@ -68,7 +68,7 @@ cdckn dckn 0 50f
 * divider state with the clock low
 * Phase 0 starts M high and the slave low, phase 1 the reverse, which moves every edge of M
 * and DCK by one clock period. Each starts at the levels of a held state.
-.ic v(xdut.mp)={phase > 0.5 ? vdd-0.5 : vdd-0.05} v(xdut.mn)={phase > 0.5 ? vdd-0.05 : vdd-0.5}
+.ic v(xdut.xdiv.xp)={phase > 0.5 ? vdd-0.5 : vdd-0.05} v(xdut.xdiv.xn)={phase > 0.5 ? vdd-0.05 : vdd-0.5}
 .ic v(xdut.sp)={phase > 0.5 ? vdd-0.05 : vdd-0.45} v(xdut.sn)={phase > 0.5 ? vdd-0.45 : vdd-0.05}
 
 .option method=gear reltol=1e-4

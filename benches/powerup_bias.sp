@@ -11,10 +11,12 @@ vsw2 SW2 0 pwl(0 0 0.1n 0 1.1n {vdd} 600n {vdd} 600.1n 0)
 vsw1 SW1 0 pwl(0 0 500n 0 500.1n {vdd} 600n {vdd} 600.1n 0)
 vsw0 SW0 0 pwl(0 0 500n 0 500.1n {vdd} 600n {vdd} 600.1n 0)
 
-xbias VDD 0 IREF SW0 SW1 SW2 VBN VBNS bias
+xbias VDD 0 IREF SW0 SW1 SW2 VBN VBNS VBNL bias
 
-* tail gates of the macro, 28 mA at 6.25 uA/um on VBN and 9 mA at 25 uA/um on VBNS
-xtails SUP VBN 0 0 sg13_lv_nmos w=4480u l=0.5u ng=2240
+* tail gates of the macro, 26.1 mA at 6.25 uA/um on VBN, the selector's 1280 um on VBNL and
+* 9 mA at 25 uA/um on VBNS
+xtails SUP VBN 0 0 sg13_lv_nmos w=4176u l=0.5u ng=2088
+xseltail SUP VBNL 0 0 sg13_lv_nmos w=1280u l=0.5u ng=640
 xouttail SUP VBNS 0 0 sg13_lv_nmos w=360u l=0.5u ng=180
 
 .control

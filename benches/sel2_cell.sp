@@ -5,14 +5,17 @@
 .param ilatch=1.08m imaster=4.7m
 .csparam tbit={tbit} tfirst={tfirst}
 
-* supply and tail bias
-* VBN comes from 100 uA into a copy of the bias cell's unit diode, as the macro makes it.
+* supply and bias lines
+* VBN comes from 100 uA into a copy of the bias cell's unit diode, and VBNL from 28 uA into
+* a copy of its selector tail diode, as the macro makes them.
 vvdd vdd 0 {vdd}
 iref vdd vbn 100u
 xdiode vbn vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+irefl vdd vbnl 28u
+xdiodel vbnl vbnl 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
 
 * selector and its coils
-xsel vdd 0 ap an bp bn sp sn outp outn lp ln vbn sel2
+xsel vdd 0 ap an bp bn sp sn outp outn lp ln vbnl sel2
 xlp vdd lp 0 coil l=3.5n
 xln vdd ln 0 coil l=3.5n
 
@@ -27,9 +30,10 @@ xrpn2 midn pdn 0 rsil w=6.4u l=38.47u
 xlpp vdd lpp 0 coil l=2.2n
 xlpn vdd lpn 0 coil l=2.2n
 
-* select: div2's M from the master's loads below its 0.05 V shift
+* select: div2's M from the master's loads below its 0.05 V shift, then div2's level shift
 * Each side is a source whose low level is the master's switched current through that
-* corner's load and coil, behind a copy of the load resistor. The coil is left out of the
+* corner's load and coil, behind a copy of the load resistor, and then a copy of the shift
+* network that div2 puts between its master and the selector. The coil is left out of the
 * path because it would ring against sel2's gates alone, without the rest of M's load.
 * The master's shift resistor carries the master's current alone, 4.7 mA at tt from its
 * 394 mV held swing in the div2 hold bench (75 ohm and 9.2 ohm of coil).
@@ -40,8 +44,14 @@ xrepm repm 0 0 rppd w=12u l=3.1939u
 vsel s 0 pulse(0 1 {tfirst-tedge/2} {tedge} {tedge} {tbit-tedge} {2*tbit})
 bsp spsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 9.2)*(1 - v(s))
 bsn snsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 9.2)*v(s)
-xrmp spsrc sp 0 rppd w=12u l=3.1939u
-xrmn snsrc sn 0 rppd w=12u l=3.1939u
+xrmp spsrc xp 0 rppd w=12u l=3.1939u
+xrmn snsrc xn 0 rppd w=12u l=3.1939u
+xrlp xp sp 0 rppd w=1u l=13.6584u
+xrln xn sn 0 rppd w=1u l=13.6584u
+xclp xp sp cap_cmim w=15u l=15u
+xcln xn sn cap_cmim w=15u l=15u
+xblp sp vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
+xbln sn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
 
 * data: latches L2 and L5, as sources behind copies of their load resistors
 * Serial bits from tfirst: 0 0 0 0 1 1 1 1 0 0 1 1 0 1 1 0 0 1 1 1 0 0 0 1 1 0 0 1 0 0 1 1 0 0.

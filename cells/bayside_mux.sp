@@ -2,7 +2,7 @@
 .subckt bayside_mux VDD VSS CKP CKN D0P D0N D1P D1N OUTP OUTN IREF SW0 SW1 SW2 T0 T1 T2 T3 T4 DCKP DCKN
 
 * bias tree
-xbias VDD VSS IREF SW0 SW1 SW2 VBN VBNS bias
+xbias VDD VSS IREF SW0 SW1 SW2 VBN VBNS VBNL bias
 
 * clock input buffer and divider
 * ckbuf_in's output sits 0.1 to 0.65 V below VDD, so that div2's off clock device is cut off
@@ -29,7 +29,7 @@ xl4 VDD VSS Q3P Q3N CKLN CKLP Q4P Q4N LQ4P LQ4N VBN latch
 xl5 VDD VSS Q4P Q4N CKLP CKLN Q5P Q5N LQ5P LQ5N VBN latch
 
 * selector and driver
-xsel VDD VSS Q2P Q2N Q5P Q5N MP MN SOP SON LSOP LSON VBN sel2
+xsel VDD VSS Q2P Q2N Q5P Q5N MP MN SOP SON LSOP LSON VBNL sel2
 xdrv VDD VSS SOP SON OUTP OUTN VBN VBNS LPDP LPDN LOUTP LOUTN drv
 xdac VDD VSS T0 T1 T2 T3 T4 OUTP OUTN VBN dac
 

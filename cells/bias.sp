@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias VDD VSS IREF SW0 SW1 SW2 VBN VBNS
+.subckt bias VDD VSS IREF SW0 SW1 SW2 VBN VBNS VBNL
 
 * reference diode with cascode
 * The copy's drain is held at VBN, as the diode's is, by cascodes of one size.
@@ -33,6 +33,12 @@ xip1 SWB1 SW1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ twice the nmos for mobil
 xin2 SWB2 SW2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum size, static code
 xip2 SWB2 SW2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ twice the nmos for mobility
 
+* selector tail line
+* The selector's tail stands below M's shifted high level, so it runs at a quarter of the unit
+* density. Its VDS sits 0.2 V under this diode's, so it copies 0.92 of the ratio at tt.
+xpsel VBNL PG VDD VDD sg13_lv_pmos w=18u l=1u ng=4  $ 28 uA, 4.5 sixteenths
+xdsel VBNL VBNL VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8  $ 1.75 uA/um
+
 * output diode
 xdout VBNS VBNS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2  $ 25 uA/um at mid-scale
 
@@ -48,6 +54,7 @@ xcwcd CD VSS cparasitic c=3f  $ local
 xcwrd RD VSS cparasitic c=3f  $ local
 xcwvbn VBN VSS cparasitic c=15f  $ line leaves the cell
 xcwvbns VBNS VSS cparasitic c=15f  $ line leaves the cell
+xcwvbnl VBNL VSS cparasitic c=15f  $ line leaves the cell
 xcwsw0 SWB0 VSS cparasitic c=3f  $ local
 xcwsw1 SWB1 VSS cparasitic c=3f  $ local
 xcwsw2 SWB2 VSS cparasitic c=3f  $ local

@@ -1,9 +1,9 @@
 * CML 2:1 selector
-.subckt sel2 VDD VSS AP AN BP BN SP SN OUTP OUTN LP LN VBN
+.subckt sel2 VDD VSS AP AN BP BN SP SN OUTP OUTN LP LN VBNL
 
 * loads
-* The loads are sized for the 1.91 mA that the tail carries at tt, 4% short of
-* 2 mA because its VDS sits below the bias diode's.
+* The loads were sized for 1.91 mA. The tail on VBNL carries 2.06 mA at tt and 1.8 mA at ss
+* with bcs passives at 1.14 V and 0 C, where the eye has the least margin.
 xrp LP OUTP VSS rsil w=2u l=38.43u $ 157 ohm less 18.7 ohm of its 3.5 nH coil
 xrn LN OUTN VSS rsil w=2u l=38.43u $ 157 ohm less 18.7 ohm of its 3.5 nH coil
 
@@ -20,7 +20,9 @@ xsa sa SN tail VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on M
 xsb sb SP tail VSS sg13_lv_nmos w=80u l=0.13u ng=40 $ 25 uA/um, light load on M
 
 * tail
-xtail tail VBN VSS VSS sg13_lv_nmos w=320u l=0.5u ng=160 $ 2 mA, 20 units
+* M's high level must sit low enough for the select pair to saturate, which leaves the tail
+* little VDS. At a quarter of VBN's density it saturates about 35 mV lower than a tail on VBN.
+xtail tail VBNL VSS VSS sg13_lv_nmos w=1280u l=0.5u ng=640 $ 80 times VBNL's diode: 2.06 mA at tt, 8% under the ratio
 
 * end dummies
 * Each pair row ends in a dummy finger at each side, with its gate on VSS and both

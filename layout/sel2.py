@@ -9,17 +9,24 @@ import draw  # noqa: E402
 # devices: 2 um fingers, pairs of 40 fingers a side with a dummy at each end
 FINGER = 2.0
 PAIR_FINGERS = 82
-TAIL_FINGERS, TAIL_ROWS = 40, 4
+TAIL_FINGERS, TAIL_ROWS = 40, 16
+SELECT_LENGTH, DATA_LENGTH, TAIL_LENGTH = 0.13, 0.13, 0.5
 ORDER = "ABBA" * 10
 
-# rows from the bottom: four tail rows, then the select, A and B pairs
+# row widths: each finger adds its length and 0.38 um of contacted diffusion
+SELECT_WIDTH = round(PAIR_FINGERS * (SELECT_LENGTH + 0.38) + 0.3, 3)
+DATA_WIDTH = round(PAIR_FINGERS * (DATA_LENGTH + 0.38) + 0.3, 3)
+TAIL_WIDTH = round(TAIL_FINGERS * (TAIL_LENGTH + 0.38) + 0.3, 3)
+
+# rows from the bottom: the tail rows, then the select, A and B pairs
 STRIP = 0.8
 TAIL_PITCH, PAIR_PITCH = 4.8, 7.0
-SELECT_Y = TAIL_ROWS * TAIL_PITCH
+SELECT_Y = round(TAIL_ROWS * TAIL_PITCH, 3)
 A_Y, B_Y = SELECT_Y + PAIR_PITCH, SELECT_Y + 2 * PAIR_PITCH
 TOP_STRIP_Y = SELECT_Y + 3 * PAIR_PITCH
-PAIR_WIDTH = PAIR_FINGERS * 0.51 + 0.3
-TAIL_X = round((PAIR_WIDTH - (TAIL_FINGERS * 0.88 + 0.3)) / 2, 2)
+
+# tail centred under the select row, all pair rows from x = 0
+TAIL_X = round((SELECT_WIDTH - TAIL_WIDTH) / 2, 2)
 
 # pair row heights above its strip
 # The drain lines run on Metal3 at the edges of the active, and the gate lines are lifted clear
@@ -31,13 +38,15 @@ LINES = (2.9, 4.2)
 DRAIN_WIDTH = 0.5
 GATE_LINES = (5.6, 6.3)
 
-# ring, left pins and rails at the right
+# ring, left pins and rails at the right of the widest row
 LEFT_EDGE = -6.0
-RING_LEFT, RING_RIGHT = (-4.0, -3.2), (43.4, 44.2)
-VBN_X = -2.0
-RAILS = {"tail": 45.5, "sa": 47.1, "OUTN": 48.7, "sb": 50.3, "OUTP": 51.9}
-RAIL_WIDTH = 1.0
-RIGHT_EDGE = 53.0
+RING_LEFT = (-4.0, -3.2)
+RING_RIGHT = (round(DATA_WIDTH + 1.28, 3), round(DATA_WIDTH + 2.08, 3))
+VBNL_X = -2.0
+RAIL_WIDTH, RAIL_PITCH = 1.0, 1.6
+RAIL_NETS = ("tail", "sa", "OUTN", "sb", "OUTP")
+RAILS = {net: round(RING_RIGHT[1] + 1.3 + index * RAIL_PITCH, 3) for index, net in enumerate(RAIL_NETS)}
+RIGHT_EDGE = round(RAILS["OUTP"] + 1.1, 3)
 
 # loads: two rsil bars lying side by side above the pairs, coil ends at the left
 LOAD_LENGTH = 38.43
@@ -74,9 +83,9 @@ def strip(y):
 
 
 def tail_row(y):
-    """One row of tail fingers: sources down to the strip, drains on a Metal2 line, gates out to VBN."""
+    """One row of tail fingers: sources down to the strip, drains on a Metal2 line, gates out to VBNL."""
     strip(y)
-    device = canvas.mos(TAIL_X, y + 1.6, FINGER, 0.5, TAIL_FINGERS)
+    device = canvas.mos(TAIL_X, y + 1.6, FINGER, TAIL_LENGTH, TAIL_FINGERS)
     stripes = device.stripes
     for stripe in stripes[0::2]:
         canvas.box("Metal1", stripe[0], y + 0.5, stripe[2], y + 1.6)
@@ -84,8 +93,8 @@ def tail_row(y):
         canvas.via(centre(stripe), y + 2.6, rows=2)
     to_rail("tail", stripes[0][0], y + 2.6, 1.4)
     pad = device.gate_strap(above=True)
-    canvas.box("Metal1", VBN_X - 0.2, pad[1], pad[0], pad[3])
-    canvas.via(VBN_X, (pad[1] + pad[3]) / 2)
+    canvas.box("Metal1", VBNL_X - 0.2, pad[1], pad[0], pad[3])
+    canvas.via(VBNL_X, (pad[1] + pad[3]) / 2)
     return (pad[1] + pad[3]) / 2
 
 
@@ -101,14 +110,14 @@ def gate_groups():
     return groups
 
 
-def pair_row(y, source, drains, gates):
-    """One interdigitated pair above the strip at y.
+def pair_row(y, length, source, drains, gates):
+    """One interdigitated pair of the given gate length above the strip at y.
 
     drains and gates map the finger letters to nets. A's drains take the lower line and its gates
     the lower gate line.
     """
     strip(y)
-    device = canvas.mos(0.0, y + PAIR_ACTIVE, FINGER, 0.13, PAIR_FINGERS)
+    device = canvas.mos(0.0, y + PAIR_ACTIVE, FINGER, length, PAIR_FINGERS)
     stripes = device.stripes
 
     # common source: outer and odd stripes down to a bar with a Metal2 strap
@@ -192,14 +201,14 @@ def load(net):
 if __name__ == "__main__":
     # tail rows and the bias line
     pads = [tail_row(row * TAIL_PITCH) for row in range(TAIL_ROWS)]
-    vline("Metal2", VBN_X, pads[0] - 0.3, pads[-1] + 0.3, 0.4)
-    hline("Metal2", LEFT_EDGE, VBN_X, pads[0])
-    canvas.label("VBN", "Metal2", LEFT_EDGE, pads[0] - 0.15, LEFT_EDGE + 0.5, pads[0] + 0.15)
+    vline("Metal2", VBNL_X, pads[0] - 0.3, pads[-1] + 0.3, 0.4)
+    hline("Metal2", LEFT_EDGE, VBNL_X, pads[0])
+    canvas.label("VBNL", "Metal2", LEFT_EDGE, pads[0] - 0.15, LEFT_EDGE + 0.5, pads[0] + 0.15)
 
     # select, A and B pairs; B's lines swap so that each output sees both heights
-    pair_row(SELECT_Y, "tail", {"A": "sa", "B": "sb"}, {"A": "SN", "B": "SP"})
-    pair_row(A_Y, "sa", {"A": "OUTN", "B": "OUTP"}, {"A": "AP", "B": "AN"})
-    pair_row(B_Y, "sb", {"A": "OUTP", "B": "OUTN"}, {"A": "BN", "B": "BP"})
+    pair_row(SELECT_Y, SELECT_LENGTH, "tail", {"A": "sa", "B": "sb"}, {"A": "SN", "B": "SP"})
+    pair_row(A_Y, DATA_LENGTH, "sa", {"A": "OUTN", "B": "OUTP"}, {"A": "AP", "B": "AN"})
+    pair_row(B_Y, DATA_LENGTH, "sb", {"A": "OUTP", "B": "OUTN"}, {"A": "BN", "B": "BP"})
     strip(TOP_STRIP_Y)
     ring()
 

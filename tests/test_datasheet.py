@@ -1,5 +1,6 @@
 """Datasheet from a complete set of small sources and from broken ones, and the sources' own measurements."""
 
+import json
 import shutil
 from pathlib import Path
 
@@ -114,7 +115,22 @@ def test_complete_sources_give_the_expected_figures(tree):
     assert "| 000 | 320 |" in text and "| 111 | 495 |" in text
     assert "191.4 uV rms differential, integrated from 1 MHz to 10 GHz, with 1.78 nV/sqrt(Hz) at 5 GHz" in text
     assert "| xdrv | 13.400 | 16.08 |" in text
-    assert "| sel2 | 2833.8 | PASS |" in text
+    assert "| sel2 | 2833.8 | PASS | sel2_edge: 61.7 ps (at most 65 ps) at ss_hot |" in text
+    assert "| drv | 8156.5 | PASS | not recorded |" in text
+
+    # check what each run records of itself
+    assert ("| Specification, eye | `signoff run signoff/bayside_mux.toml --release`, signoff 1.6c | not recorded; the 2 project "
+            "files that it read have changed since (cells/div2.sp, cells/bias.sp) | spec check, 612.4 s |") in text
+    assert "| Area and own rows of sel2 | `signoff run signoff/sel2.toml`, signoff 1.6c | not recorded; the project file" in text
+    assert "| drawn check, 41.5 s |" in text
+    assert "| Area and own rows of drv | `signoff run signoff/drv.toml`, release flag not recorded | not recorded | not recorded |" in text
+    assert "| Trim transfer at tt | `make trim-sweep` | not recorded | not recorded |" in text
+    assert "| Open items | the project's list | read at " in text
+
+    # check the planted faults
+    assert "| div2_cross_pair_gate | `signoff/bayside_mux.toml` | caught | caught by spec:div2_hold: -1 mV" in text
+    assert "| bias_fixed_leg_width | `signoff/bayside_mux.toml` | not caught | no item of spec:eye_model_long" in text
+    assert "| dac_missing_rail_via | `signoff/dac.toml` | caught |" in text
     for name in ("eye_tt.png", f"eye_{WORST_EYE}.png", "datasheet_trim.png", "datasheet_swing.png", "datasheet_power.png"):
         assert (doc / name).read_bytes()[:8] == datasheet.PNG
         assert f"({name})" in text
@@ -169,6 +185,43 @@ def test_a_missing_value_of_the_12g5_run_fails(tree, capsys):
     status, doc = generate(tree)
     assert status == 1
     assert "lacks bit_errors" in capsys.readouterr().err
+    assert not (doc / "datasheet.md").exists()
+
+
+def test_hashed_inputs_are_compared_with_the_tree(tree):
+    # restore one input as the run hashed it
+    (tree / "cells").mkdir()
+    (tree / "cells/div2.sp").write_text("* div2\n")
+    status, doc = generate(tree)
+    assert status == 0
+    assert "not recorded; 1 of the 2 project files that it read has changed since (cells/bias.sp) |" in (doc / "datasheet.md").read_text()
+
+    # restore the other
+    (tree / "cells/bias.sp").write_text("* bias\n")
+    status, doc = generate(tree)
+    assert status == 0
+    assert "not recorded; the 2 project files that it read are unchanged |" in (doc / "datasheet.md").read_text()
+
+
+def test_reports_without_checks_say_so(tree):
+    # drop the checks from every report
+    for path in [tree / datasheet.RUN / "report.json", *[tree / f"build/signoff/{cell}/report.json" for cell in datasheet.DRAWN]]:
+        report = json.loads(path.read_text())
+        report.pop("checks", None)
+        path.write_text(json.dumps(report))
+    status, doc = generate(tree)
+    assert status == 0
+    text = (doc / "datasheet.md").read_text()
+    assert "No report records a planted fault." in text
+    assert "| Specification, eye | `signoff run signoff/bayside_mux.toml --release`, signoff 1.6c | not recorded; " in text
+    assert "| not recorded | build/signoff/bayside_mux/spec/values.csv |" in text
+
+
+def test_a_report_that_is_no_object_fails(tree, capsys):
+    (tree / datasheet.RUN / "report.json").write_text("[]\n")
+    status, doc = generate(tree)
+    assert status == 1
+    assert "report.json: holds no JSON object" in capsys.readouterr().err
     assert not (doc / "datasheet.md").exists()
 
 

@@ -7,6 +7,8 @@
 vdd VDD 0 {vdd}
 ibias VDD VBN 100u
 xbias VBN VBN 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 $ unit diode
+ibiasl VDD VBNL 28u
+xbiasl VBNL VBNL 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 $ selector tail line
 
 * passive corner replica: the loads of div2, ckbuf and the latches are rppd
 irppd 0 rppdrep 1m
@@ -47,7 +49,7 @@ xlc2p VDD L2P 0 coil l=5.2n
 xlc2n VDD L2N 0 coil l=5.2n
 
 * real load, a selector's A pair
-xsel VDD 0 Q2P Q2N VDD BN CKP CKN SOP SON LSP LSN VBN sel2
+xsel VDD 0 Q2P Q2N VDD BN CKP CKN SOP SON LSP LSN VBNL sel2
 rbn VDD BN 300
 xlsp VDD LSP 0 coil l=3.5n
 xlsn VDD LSN 0 coil l=3.5n
