@@ -20,8 +20,8 @@ PATH_COILS = 6
 # D0' selected and at one: the output must sit well above zero
 HELD_MIN = 0.1
 
-# select held at the levels of div2's shifted M held at tt: 0.29 V below VDD and 0.38 V of swing
-SELECT_SHIFT = 0.29
+# select held at the levels of div2's shifted M held at tt: 0.30 V below VDD and 0.38 V of swing
+SELECT_SHIFT = 0.30
 SELECT_SWING = 0.38
 
 

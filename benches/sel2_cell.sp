@@ -6,12 +6,12 @@
 .csparam tbit={tbit} tfirst={tfirst}
 
 * supply and bias lines
-* VBN comes from 100 uA into a copy of the bias cell's unit diode, and VBNL from 28 uA into
+* VBN comes from 100 uA into a copy of the bias cell's unit diode, and VBNL from 31.25 uA into
 * a copy of its selector tail diode, as the macro makes them.
 vvdd vdd 0 {vdd}
 iref vdd vbn 100u
 xdiode vbn vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
-irefl vdd vbnl 28u
+irefl vdd vbnl 31.25u
 xdiodel vbnl vbnl 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
 
 * selector and its coils
@@ -46,10 +46,10 @@ bsp spsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 9.2)*(1 - v(s))
 bsn snsrc 0 v = v(top) - {imaster}*(1000*v(repm) + 9.2)*v(s)
 xrmp spsrc xp 0 rppd w=12u l=3.1939u
 xrmn snsrc xn 0 rppd w=12u l=3.1939u
-xrlp xp sp 0 rppd w=1u l=13.6584u
-xrln xn sn 0 rppd w=1u l=13.6584u
-xclp xp sp cap_cmim w=15u l=15u
-xcln xn sn cap_cmim w=15u l=15u
+xrlp xp sp 0 rppd w=1u l=14.8192u
+xrln xn sn 0 rppd w=1u l=14.8192u
+xclp xp sp cap_cmim w=18u l=18u
+xcln xn sn cap_cmim w=18u l=18u
 xblp sp vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
 xbln sn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
 

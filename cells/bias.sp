@@ -35,9 +35,9 @@ xip2 SWB2 SW2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ twice the nmos for mobil
 
 * selector tail line
 * The selector's tail stands below M's shifted high level, so it runs at a quarter of the unit
-* density. Its VDS sits 0.2 V under this diode's, so it copies 0.92 of the ratio at tt.
-xpsel VBNL PG VDD VDD sg13_lv_pmos w=18u l=1u ng=4  $ 28 uA, 4.5 sixteenths
-xdsel VBNL VBNL VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8  $ 1.75 uA/um
+* density. Its VDS sits 0.2 V under this diode's, so it copies 0.9 of the ratio at tt.
+xpsel VBNL PG VDD VDD sg13_lv_pmos w=20u l=1u ng=5  $ 31.25 uA, 5 sixteenths
+xdsel VBNL VBNL VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8  $ 1.95 uA/um
 
 * output diode
 xdout VBNS VBNS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2  $ 25 uA/um at mid-scale

@@ -42,10 +42,10 @@ xmt TM VBN VSS VSS sg13_lv_nmos w={16u*imaster/100u} l=0.5u ng={8*imaster/100u} 
 * master's loads moves both together, so M is taken through a resistor that carries a small
 * constant current, and the capacitor across it passes the edges. M is DC-coupled and holds
 * with the clock stopped. Both resistors are rppd, so the shift follows the loads.
-xrlp XP MP VSS rppd w=1u l=13.6584u  $ 3.6 kohm: 0.22 V at the bleed's 61 uA at tt
-xrln XN MN VSS rppd w=1u l=13.6584u  $ 3.6 kohm: 0.22 V at the bleed's 61 uA at tt
-xclp XP MP cap_cmim w=15u l=15u  $ 0.34 pF, twice the selector's gate: larger stopped 12.5 GHz division at ss_hot
-xcln XN MN cap_cmim w=15u l=15u  $ 0.34 pF, twice the selector's gate: larger stopped 12.5 GHz division at ss_hot
+xrlp XP MP VSS rppd w=1u l=14.8192u  $ 3.9 kohm: 0.24 V at the bleed's 61 uA at tt
+xrln XN MN VSS rppd w=1u l=14.8192u  $ 3.9 kohm: 0.24 V at the bleed's 61 uA at tt
+xclp XP MP cap_cmim w=18u l=18u  $ 0.49 pF: the eye at ss_bcs_cold wants more, 12.5 GHz division at ss_hot less
+xcln XN MN cap_cmim w=18u l=18u  $ 0.49 pF: the eye at ss_bcs_cold wants more, 12.5 GHz division at ss_hot less
 xblp MP VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ half a unit, the bleed
 xbln MN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4  $ half a unit, the bleed
 

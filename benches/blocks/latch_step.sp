@@ -7,7 +7,7 @@
 vdd VDD 0 {vdd}
 ibias VDD VBN 100u
 xbias VBN VBN 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 $ unit diode
-ibiasl VDD VBNL 28u
+ibiasl VDD VBNL 31.25u
 xbiasl VBNL VBNL 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 $ selector tail line
 
 * passive corner replica: the loads of div2, ckbuf and the latches are rppd

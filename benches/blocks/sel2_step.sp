@@ -9,7 +9,7 @@ ibias VDD VBN 100u
 xbias VBN VBN 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 $ unit diode
 ibiass VDD VBNS 100u
 xbiass VBNS VBNS 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 $ output stage diode
-ibiasl VDD VBNL 28u
+ibiasl VDD VBNL 31.25u
 xbiasl VBNL VBNL 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 $ selector tail line
 
 * passive corner replica: the loads of div2, ckbuf and the latches are rppd
@@ -17,12 +17,12 @@ irppd 0 rppdrep 1m
 xrppdrep rppdrep 0 0 rppd w=1u l=1u $ 326.94 ohm at typ, 27 C
 
 * select, 5 GHz clock CML standing in for div2's M
-* The high level is VDD less 0.29 V and the swing is 0.38 V, the levels of div2's shifted M
+* The high level is VDD less 0.30 V and the swing is 0.38 V, the levels of div2's shifted M
 * held at tt; both are set by rppd in div2, so both follow the corner through the rppd replica.
 vphase phase 0 pulse(0 1 {tfirst-tedge/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
 bsel s 0 v = {hold} > 0.5 ? {phase_held} : v(phase)
-bsp spsrc 0 v = v(VDD) - (0.29 + 0.38*(1-v(s)))*v(rppdrep)/0.32694
-bsn snsrc 0 v = v(VDD) - (0.29 + 0.38*v(s))*v(rppdrep)/0.32694
+bsp spsrc 0 v = v(VDD) - (0.30 + 0.38*(1-v(s)))*v(rppdrep)/0.32694
+bsn snsrc 0 v = v(VDD) - (0.30 + 0.38*v(s))*v(rppdrep)/0.32694
 rsp spsrc SP 50
 rsn snsrc SN 50
 
