@@ -7,8 +7,11 @@ import numpy as np
 from . import eye, macro, prbs, spice, trim
 from .trim_bench import trim_memo
 
-START = 1.5e-9
-STOP = 3.6e-9
+# The record opens after div2's shift to the selector has settled. Its capacitor, charged from
+# the held state, takes about 2.1 ns a time constant to reach its running charge, and until then
+# the select crossings sit off centre: one sample read 4.8 ps from 1.5 ns and settles to 2 ps.
+START = 9.5e-9
+STOP = 11.6e-9
 MIN_PULSES = 8
 
 

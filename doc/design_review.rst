@@ -8,8 +8,10 @@ corners and drawing the core was read the same way, which added D0 to D6. At
 the review of the drawn core the divider's hold deck was run at crossings that
 its row does not list (H1), and the revised plan for the divider at 100 C, the
 model, the faults, the datasheet and CI was then read by one reviewer, by
-reading and arithmetic only (E1 to E5). Each
-finding below names the run that covers it. A run that belongs to later work is
+reading and arithmetic only (E1 to E5). At the review of the signed-off macro
+the headroom bench was run at five corners (M1), and the level plan for the
+clock path was read by one reviewer, by reading and arithmetic only (F1 to F5).
+Each finding below names the run that covers it. A run that belongs to later work is
 marked as such.
 
 .. list-table::
@@ -268,3 +270,57 @@ marked as such.
      - ``make trim-sweep``, ``make swing-sweep``, ``make noise``, ``make
        currents`` and ``make datasheet``; ``tests/test_datasheet.py``, where
        a missing value, a missing source and a garbled table each fail.
+   * - M1
+     - The specification's statement that the selector's lower clock pair
+       stays saturated at 1.14 V and 0 C was false of the circuit: the
+       select device's VGD sat 132 to 143 mV above threshold at every corner
+       of ``make headroom``, since div2's shifts fell to 0.05 V for its hold
+       at 100 C.
+     - serious
+     - M reaches the selector through a 3.9 kohm resistor that carries a
+       61 uA bleed, with 0.49 pF across it, so that it sits 0.24 V below the
+       master's own outputs, which keep their 0.05 V shift.
+     - ``make headroom``: the select pair meets its rule at every corner,
+       worst 5 mV past it at ff_cold and 9 mV at ss_bcs_cold; the hold row in
+       ``signoff run`` and in ``signoff/bayside_mux_hold.toml``.
+   * - F1
+     - No level of M served both div2 and the selector, with div2's master
+       drawn as a three-level stack.
+     - serious
+     - Routes priced on the hold, 12.5 GHz, timing and power before sizing;
+       the design changes, not the levels alone. A tail-less master and a
+       shift that falls with temperature are out of reach, and a tap of the
+       master's loads moves nothing, because the off side of a resistive
+       load carries no current.
+     - The design note on the level plan, with the arithmetic from ``make
+       headroom`` and eleven recorded attempts.
+   * - F2
+     - The selector's select and tail margins sum to less than two rules
+       need at the slow corners.
+     - serious
+     - The tail moves to a line of its own (VBNL) at a quarter of VBN's
+       density. The sum still misses at ss_hot and ss_cold, and the tail
+       rule stays listed with it.
+     - ``make headroom``; the selector's own configuration (62.47 ps at
+       ss_hot against 65); the rise row at ss_hot.
+   * - F3
+     - An rsil replica bias would move the clock-path currents by 1.15 to
+       0.72 times, and the latch's margins do not sum to two rules.
+     - serious
+     - No replica is built: the clock-path loads stay rppd, and the latch's
+       rules stay listed with their sums.
+     - ``make headroom``; the open items.
+   * - F4
+     - rsil's spread would use up the timing window.
+     - serious
+     - The clock path keeps rppd, so the landing window is as before.
+     - ``python3 -m bayside.timing`` at twelve corners: edges land 24 to
+       56 ps into the selector's half period.
+   * - F5
+     - Once every cell is drawn, the circuit faults can't be built as
+       planned.
+     - moderate
+     - Belongs to the drawing of the clock path and the bias, which is not
+       done yet; both circuit faults still patch schematic cells.
+     - ``signoff run --only faults`` once those cells are drawn.
+

@@ -6,7 +6,7 @@ import pytest
 from bayside import dcd, eye
 
 
-def square(high, low, stop=4e-9, edge=10e-12, step=0.25e-12):
+def square(high, low, stop=dcd.STOP, edge=10e-12, step=0.25e-12):
     time = np.arange(0.0, stop, step)
     phase = np.mod(time, high + low)
     value = np.where(phase < high, 0.2, -0.2)

@@ -3,13 +3,13 @@
 bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-link transmitter on IHP SG13G2. It takes two 5 Gb/s differential streams (D0 and D1) and a 10 GHz differential clock, and sends one 10 Gb/s stream, D0's bit first in each pair, through a back-terminated 50 ohm driver. A 5-bit current DAC trims the output offset in production. The macro uses sg13_lv MOS only and works from 1.14 to 1.26 V over 0 to 100 C. Every CML load is a poly resistor in series with an off-core coil, so every stage is shunt peaked. The selector, predriver and back-termination loads are rsil, and the clock path's and the latches' loads are rppd, which moves by about 10% over the corners.
 
 ```
- CKP/N 10 GHz -> ckbuf_in -> div2 (/2, shifted loads) --M 5 GHz-----------------------+ select
-                                 |                                                    |
-                                 +-> ckbuf_lat (slave S)  --CKL--+ (every latch)       v
+ CKP/N 10 GHz -> ckbuf_in -> div2 (/2) --M 5 GHz, shifted 0.24 V below the master----------+ select
+                                 |                                                         |
+                                 +-> ckbuf_lat (slave S)  --CKL--+ (every latch)            v
  D0P/N 5 Gb/s -> L1 -> L2 (flip-flop) ---------------------------------- D0' -> sel2 -> drv -> OUTP/N 10 Gb/s
  D1P/N 5 Gb/s -> L3 -> L4 -> L5 (flip-flop and latch) ------------------ D1' ->          ^
                                  CKL -> ckbuf_dck -> DCKP/N 5 GHz                       dac <- T[4:0]
- IREF 100 uA -> bias <- SW[2:0]      VBN to every tail, VBNS to the output stage
+ IREF 100 uA -> bias <- SW[2:0]      VBN to every tail, VBNL to sel2's tail, VBNS to the output stage
 ```
 
 ## Results

@@ -20,11 +20,11 @@ The production trim runs at the part's own process corner, 1.2 V and 27 C, and t
 | `make trim` | the production trim of a sample set, written as a table of codes |
 | `make test` | the measurement and search tests (pytest) |
 | `make coil` | Q of every coil of the top level at 5 GHz |
-| `make headroom` | VDS - VDS,sat of every tail and the VGD margin of every clock pair at ss_cold, ss_hot, ss with bcs passives at 0 C, and ff_cold, clock held in each phase |
+| `make headroom` | with the clock held in each phase at eleven corners, every stacked device of ckbuf, div2, the latches and sel2 against its rule: each tail's VDS - VDS,sat, each conducting top device's and clock device's Vth - VGD (VDS for the switches of div2 and ckbuf, which run in triode), and each off clock device's VGS - Vth; then the worst margin of each rule at each corner |
 | `make timing` | where each retimed D0' and D1' edge lands in the selector's half period, and the setup and hold of the first latches |
 | `make div2-rate` | whether div2 divides with its real loads at 2, 5, 10 and 12.5 GHz at tt, ss_hot, ss_cold and ff_cold |
 | `make prbs-12g5` | the prbs bench at 12.5 Gb/s (a 12.5 GHz clock, 6.25 Gb/s streams) on transistors and the model bench at tt and ss_hot, then the transistor eye, bit errors and edges beside the model's 12.5 Gb/s eye (`build/signoff/prbs_12g5/rate_12g5.md`) |
-| `make div2-probe` | div2's held-low state at 100 C and at ss_hot (the clock levels at its clock pairs, the master's tail node, the currents of its off and on clock devices, data pair and cross pair) and its hold margin, the smallest differential current into M that flips it |
+| `make div2-probe` | div2's held-low state at 100 C and at ss_hot (the clock levels at its clock pairs, the master's tail node, the currents of its off and on clock devices, data pair and cross pair) and its hold margin, the smallest differential current into the master's own outputs that flips it |
 | `make clock-rsil` | how rppd and rsil move over the corners, the clock-path edges and swings at tt with the loads at 1.40 times, and the current and power that a swing-holding bias with rsil loads would need |
 | `make powerup` | a supply ramp, with the times at which VBN and VBNS settle to 0.5% and whether div2 then toggles |
 | `make eye-model` | the model's PRBS15 eyes at tt and at the corner of the smallest model eye, from the last signoff run |

@@ -35,18 +35,23 @@ The shift network costs the master almost nothing in load: the selector's gates 
 
 ## Attempts
 
-Each attempt was run with `signoff sim` on a scratch configuration that is the project's with the selector as its schematic (the drawn selector did not yet match), drv and dac extracted, and `python3 -m bayside.headroom` on schematics. The shift is the bleed current times the resistor.
+Attempts 1 to 5 were run with `signoff sim` on a scratch configuration that is the project's with the selector as its schematic, drv and dac extracted. Attempts 6 to 11 ran with the selector drawn and extracted as it is now, its tail in 16 rows. The margins come from `python3 -m bayside.headroom` on schematics. The shift is the bleed current times the resistor.
 
-| Attempt | Shift network | Selector | prbs at ss_hot, rise | Eye at ss_bcs_cold | div2 at 12.5 GHz, ss_hot | Power at tt |
+| Attempt | Shift network | Selector | Rise at ss_hot | Eye at ss_bcs_cold | div2 at 12.5 GHz, ss_hot | Power at tt |
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | 0.6 kohm, 0.2 mA bleeds, 0.49 pF | data pairs at 0.2 um, tail on its own line at 31 uA | 40.03 ps | 308.7 mV | does not divide (18 edges in 24 periods) | 48.31 mW |
-| 2 | as 1 | as today | 35.66 ps | not run | not run | not run |
+| 2 | as 1 | as it was | 35.66 ps | not run | not run | not run |
 | 3 | 0.55 kohm, as 1 | data pairs at 0.2 um, tail on VBN | 40.51 ps | not run | not run | not run |
-| 4 | 1.8 kohm, 0.12 mA bleeds, 0.22 pF | tail on its own line at 28 uA | 37.20 ps | 266.5 mV | divides, 244 mV | 47.96 mW |
+| 4 | 1.8 kohm, 0.12 mA bleeds, 0.22 pF | tail on its own line at 28 uA | 37.20 ps | 266.5 mV | divides, 244 mV of M | 47.96 mW |
 | 5 | 1.8 kohm, 0.12 mA bleeds, 0.34 pF | as 4 | 35.59 ps | 294.1 mV | divides, 178 mV | 48.00 mW |
-| 6 | 3.6 kohm, 61 uA bleeds, 0.34 pF (built) | as 4 | see Result | see Result | see Result | see Result |
+| 6 | 3.6 kohm, 61 uA bleeds, 0.34 pF | as 4, extracted | 37.79 ps | 246.3 mV | not run | 47.90 mW |
+| 7 | as 6 | as it was on VBN, the drawn cell of cd0b783 | 39.51 ps | 230.9 mV | not run | not run |
+| 8 | as 6 | tail of 640 um in 8 rows at half the unit density, 56 uA | 37.58 ps | 252.8 mV | not run | not run |
+| 9 | 3.6 kohm, 0.49 pF | as 6 | 36.90 ps | 260.5 mV | not run | not run |
+| 10 | 3.6 kohm, 0.34 pF | tail line at 31.25 uA | 36.31 ps | 270.1 mV | not run | not run |
+| 11 | 3.9 kohm, 0.49 pF (built) | tail line at 31.25 uA | 35.78 ps | 281.3 mV | divides, 197 mV | 48.13 mW |
 
-Attempts 1 to 3 show that the data pairs at 0.2 um slow the selector's output, not the shift. Attempt 1's larger capacitor stopped the divider at 12.5 GHz, and attempt 4's smaller one cost 28 mV of eye at ss_bcs_cold, where the eye has the least margin. Attempt 6 halves the bleed for power, with the same shift.
+Attempts 1 to 3 show that the data pairs at 0.2 um slow the selector's output, not the shift. Attempt 1's capacitor with its 0.6 kohm stopped the divider at 12.5 GHz. Attempt 6, the first release run of the level plan, missed the eye row at ss with bcs passives at 0 C (246.3 mV against 250), and the selector's own row (67.07 ps against 65 at ss_hot). At that corner the eye follows the selector's current, through the swing that it gives the predriver at rsil's lowest value, and the select edge that the capacitor passes (attempts 7 to 11). The drawn cell of cd0b783 on VBN carries less current under the shifted M than it did before, and reads lower still (attempt 7). Magic's extraction of the 16-row tail gives one dummy finger of the select row 171 um2 of source area and 1.70 mm of perimeter on the tail net, beside the 243 um2 that the tail's own fingers carry, and a dummy of each data row 65 um2 on its common source. The tail rows hold no diffusion on that net besides the fingers' own. With the three dummies' areas zeroed in a copy of the merged netlist, attempt 6 read 263.7 mV and 35.82 ps, and with the schematic selector 295.4 mV and 35.49 ps. The drawn cell of cd0b783 gets 86 um2 and 0.64 mm on the same dummy. The extraction is signoff's, so every row runs on it as it is.
 
 ## Result
 
