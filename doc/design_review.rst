@@ -314,8 +314,9 @@ marked as such.
      - rsil's spread would use up the timing window.
      - serious
      - The clock path keeps rppd, so the landing window is as before.
-     - ``python3 -m bayside.timing`` at twelve corners: edges land 24 to
-       56 ps into the selector's half period.
+     - ``python3 -m bayside.timing``: the retimed edges land 23 to 59 ps
+       into the selector's half period at the eight crossings and 31 to 57
+       ps at tt, ss_hot, ss_cold and ff_cold.
    * - F5
      - Once every cell is drawn, the circuit faults can't be built as
        planned.

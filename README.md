@@ -14,29 +14,29 @@ bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-
 
 ## Results
 
-Every figure below comes from one release run, `signoff run signoff/bayside_mux.toml --release`, which printed SIGNOFF PASS, except those of the last row, which come from `signoff run signoff/bayside_mux_hold.toml`. The release run covers the specification's four corners and the crossings ss_bcs_cold and ff_wcs_hot, whose supplies, temperatures and passives are given in the datasheet (Operating conditions). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples. The model rows come from the real-number model, whose parameters that run fitted to block runs at each corner on the same netlists. The datasheet (Sources) names the run and files behind each of its figures.
+Every figure below comes from one release run, `signoff run signoff/bayside_mux.toml --release` at 38d3314, which printed SIGNOFF PASS, except those of the last row, which come from `signoff run signoff/bayside_mux_hold.toml` at a914036 on the same cells. The release run covers the specification's four corners and the crossings ss_bcs_cold and ff_wcs_hot, whose supplies, temperatures and passives are given in the datasheet (Operating conditions). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples. The model rows come from the real-number model, whose parameters that run fitted to block runs at each corner on the same netlists. The datasheet (Sources) names the run and files behind each of its figures.
 
 | Row of the specification | Limit | Result | Worst at | Netlists |
 | --- | --- | --- | --- | --- |
 | Bit errors over PRBS7 at 10 Gb/s | 0 | 0 at every corner | | schematic, with sel2, drv and dac extracted |
 | Bit errors from both div2 start-up phases, data timed from DCKP and DCKN | 0 | 0 at tt, ss_hot and ff_cold | | schematic, with sel2, drv and dac extracted |
-| Differential eye height at 10 Gb/s | at least 250 mV | 277.34 mV (tt 425.17) | ss_bcs_cold | schematic, with sel2, drv and dac extracted |
-| 20 to 80% rise time | at most 40 ps | 35.92 ps | ss_hot | schematic, with sel2, drv and dac extracted |
-| 20 to 80% fall time | at most 40 ps | 35.46 ps | ss_hot | schematic, with sel2, drv and dac extracted |
-| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 47.89 mW | tt | schematic, with sel2, drv and dac extracted |
-| Offset after trim, at the trim condition | at most 1 LSB | 0.50 LSB | ss_hot sample 8 | schematic, with sel2, drv and dac extracted |
-| Trim range from mid-scale | at least 20 mV each way | 24.88 mV | ff_cold sample 9 | schematic, with sel2, drv and dac extracted |
-| Trim reach beyond the untrimmed offset | at least 0 mV | 24.91 mV | ff_cold sample 6 | schematic, with sel2, drv and dac extracted |
-| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 1.000 mV over 40 runs | tt, 1.26 V, 100 C, sample 1 | schematic, with sel2, drv and dac extracted |
-| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 1.317 ps over 10 samples | tt sample 6 | schematic, with sel2, drv and dac extracted |
-| Eye over PRBS15 at 10 Gb/s, every corner | at least 250 mV | 267.89 mV (tt 394.39) | ss_bcs_cold | model |
-| Eye over PRBS7 at 10 Gb/s, tt | none (stretch) | 394.42 mV | tt | model |
-| Eye over PRBS7 at 12.5 Gb/s, every corner | at least 150 mV (stretch) | missed, 0 mV (div2 divides the rate there but the latches do not retime it, and the transistors fail there too). 281.23 mV at the other corners' worst, ss_bcs_cold | ss_hot | model |
-| Model against transistors, PRBS7 eye at tt (goal) | at most 15% (aim 5%) | 7.23%: 394.42 mV against 425.17 mV | tt | model and schematic, with sel2, drv and dac extracted |
-| div2 holds M with the clock stopped or held, 100 ns (the project's own row), at all six corners | at least 150 mV | 304.24 mV | ss_bcs_cold, clock stopped high | schematic, with sel2, drv and dac extracted |
-| The same at tt at 100 C and at ss and ff with bcs passives at 1.14 V and 100 C | at least 150 mV | 219.70 mV | ss with bcs passives at 1.14 V and 100 C, clock stopped high | schematic, with sel2, drv and dac extracted |
+| Differential eye height at 10 Gb/s | at least 250 mV | 281.28 mV (tt 430.70) | ss_bcs_cold | schematic, with sel2, drv and dac extracted |
+| 20 to 80% rise time | at most 40 ps | 35.78 ps | ss_hot | schematic, with sel2, drv and dac extracted |
+| 20 to 80% fall time | at most 40 ps | 35.40 ps | ss_hot | schematic, with sel2, drv and dac extracted |
+| Power at tt, 1.2 V, 10 Gb/s | at most 50 mW | 48.15 mW | tt | schematic, with sel2, drv and dac extracted |
+| Offset after trim, at the trim condition | at most 1 LSB | 0.54 LSB | ss_hot sample 9 | schematic, with sel2, drv and dac extracted |
+| Trim range from mid-scale | at least 20 mV each way | 24.73 mV | ff_cold sample 9 | schematic, with sel2, drv and dac extracted |
+| Trim reach beyond the untrimmed offset | at least 0 mV | 25.36 mV | ff_cold sample 7 | schematic, with sel2, drv and dac extracted |
+| Residual offset, 1.14 to 1.26 V, 0 to 100 C | at most 4 mV (stretch 2 mV) | 1.059 mV over 40 runs | tt, 1.26 V, 100 C, sample 9 | schematic, with sel2, drv and dac extracted |
+| Duty-cycle distortion after trim, both data polarities | at most 6 ps | 2.177 ps over 10 samples | tt sample 8 | schematic, with sel2, drv and dac extracted |
+| Eye over PRBS15 at 10 Gb/s, every corner | at least 250 mV | 250.21 mV (tt 399.18) | ss_bcs_cold | model |
+| Eye over PRBS7 at 10 Gb/s, tt | none (stretch) | 399.22 mV | tt | model |
+| Eye over PRBS7 at 12.5 Gb/s, every corner | at least 150 mV (stretch) | missed, 0 mV (div2 divides the rate there but the latches do not retime it, and the transistors fail there too). 283.29 mV at the other corners' worst, ss_bcs_cold | ss_hot | model |
+| Model against transistors, PRBS7 eye at tt (goal) | at most 15% (aim 5%) | 7.31%: 399.22 mV against 430.70 mV | tt | model and schematic, with sel2, drv and dac extracted |
+| div2 holds M with the clock stopped or held, 100 ns (the project's own row), at all six corners | at least 150 mV | 283.39 mV | ss_bcs_cold, clock stopped high | schematic, with sel2, drv and dac extracted |
+| The same at tt at 100 C and at ss and ff with bcs passives at 1.14 V and 100 C | at least 150 mV | 209.48 mV | ss with bcs passives at 1.14 V and 100 C, clock stopped high | schematic, with sel2, drv and dac extracted |
 
-The rows and rules that are still open, such as rsil loads in the clock path, are listed with their figures in the datasheet (Open items).
+The selector's lower clock pair, the select pair that M drives, is saturated with at least 50 mV to spare at 1.14 V and 0 C and at every other corner of `make headroom`. The rows and rules that are still open, such as the selector's tail rule at the slow corners and rsil loads in the clock path, are listed with their figures in `signoff/pending` and in the datasheet (Open items).
 
 ## Getting started
 

@@ -55,4 +55,31 @@ Attempts 1 to 3 show that the data pairs at 0.2 um slow the selector's output, n
 
 ## Result
 
-RESULT_PLACEHOLDER
+div2's master keeps its 0.05 V shift and its 75 ohm loads, so its hold is as it was. M leaves div2 through a 3.9 kohm rppd resistor to each selector gate, with 0.49 pF across it and a 61 uA bleed from VBN at the gate, which puts M 0.24 V below the master's own outputs (0.30 V below VDD when held high at tt, 0.38 V of swing). The selector's tail sits on VBNL, a line of its own from 31.25 uA into a 16 um diode, at a quarter of VBN's density (1280 um, 2.24 mA at tt).
+
+`python3 -m bayside.headroom` at a914036, in mV past each rule:
+
+| Rule | ss_cold | ss_bcs_cold | tt_low_cold | ff_low_cold | ss_hot | ss_bcs_hot | ff_low_hot | tt_hot | ff_wcs_hot | ff_cold | tt |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sel2 select pair, Vth - VGD - 50 mV | 41 | 9 | 24 | 6 | 35 | 36 | 28 | 29 | 18 | 5 | 24 |
+| sel2 tail, VDS - VDS,sat - 50 mV | -46 | -20 | -4 | 46 | -67 | -51 | 15 | 17 | 77 | 137 | 36 |
+| sel2 off select device, Vth - VGS - 50 mV | 110 | 49 | 101 | 83 | 77 | -13 | 29 | 85 | 142 | 101 | 113 |
+
+The select pair is saturated with 50 mV to spare at every corner, so the specification's statement holds at 1.14 V and 0 C. The tail misses its rule at five corners, by as much as the two margins' sum misses at ss_hot (-32 mV) and at ss_cold (-5 mV); it stays 4 mV above VDS,sat at ss_cold and 17 mV below it at ss_hot.
+
+The release run at 38d3314 (`signoff run signoff/bayside_mux.toml --release`, sel2, drv and dac extracted) printed SIGNOFF PASS. Against the release run at 8cfe1b4:
+
+| Figure | 8cfe1b4 | 38d3314 |
+| --- | --- | --- |
+| Eye, worst (ss_bcs_cold) and at tt | 277.34 and 425.17 mV | 281.28 and 430.70 mV |
+| Rise and fall at ss_hot | 35.92 and 35.46 ps | 35.78 and 35.40 ps |
+| Power at tt | 47.89 mW | 48.15 mW |
+| Duty-cycle distortion after trim | 1.317 ps | 2.177 ps, from a record opened at 9.5 ns (see below) |
+| div2 hold, worst over the six corners | 304.24 mV | 283.39 mV |
+| Model's long eye at ss_bcs_cold | 267.89 mV | 250.21 mV |
+
+The hold at tt at 100 C and at ss and ff with bcs passives at 1.14 V and 100 C reads 209.48 mV at least (`signoff run signoff/bayside_mux_hold.toml` at a914036, 219.70 before). `make crossings` at a914036 met every row at the eight crossings, with the eye at 281.28 mV at least, 0 bit errors in both phases, the hold at 209.48 mV and division at 2, 5, 10 and 12.5 GHz at every one (32 of 32 points); the retimed edges land 23 to 59 ps into the selector's half period there (`python3 -m bayside.timing` at the crossings, margin 23 ps at ss_bcs_hot), and 31 to 57 ps at tt, ss_hot, ss_cold and ff_cold (`make timing`). The selector's own row reads 62.47 ps at ss_hot (`signoff run signoff/sel2.toml` at a914036, 61.7 before), and the selector is 6232.2 um2, from 2833.8. The model's long eye at ss_bcs_cold has almost no margin left, because the model reads 11% under the transistors there.
+
+The duty-cycle bench opened its record at 1.5 ns. The shift's capacitor starts from the held state and settles through the resistor with a time constant of about 2.1 ns, so the select crossings sat off centre over the record. In the release run of attempt 6 (feef4e9) sample 8 read 4.798 ps: its high pulses were 14.7 ps longer than its low ones at 0.84 ns and 7.4 ps at 3.44 ns, converging geometrically toward about 4 ps, that is 2 ps of distortion. The record now opens at 9.5 ns, and the built sizing reads 2.177 ps for that sample (`signoff sim signoff/bayside_mux.toml dcd --corner tt --samples 10` at a914036 with the bench of 38d3314, and the release run at 38d3314).
+
+rsil loads in the clock path were not tried again: the level plan leaves the clock path's loads and currents as they were, and `make clock-rsil` at a914036 still prices a swing-holding bias at 6.24 mA and 7.49 mW more at tt.

@@ -1,6 +1,6 @@
 # Selector layout
 
-The selector is drawn by layout/sel2.py as four tail rows of 40 fingers and three pair rows of 82 fingers (select, A and B pairs, each ABBA with a dummy finger at each end). A ptap strip lies under every row, and the two rsil loads lie side by side above the pairs. Its row sel2_edge is in signoff/sel2.toml. Every edge time below is the slower 20-80% edge of the differential output in benches/sel2_cell.sp.
+The selector is drawn by layout/sel2.py as sixteen tail rows of 40 fingers and three pair rows of 82 fingers (select, A and B pairs, each ABBA with a dummy finger at each end). A ptap strip lies under every row, and the two rsil loads lie side by side above the pairs. Its row sel2_edge is in signoff/sel2.toml. Every edge time below is the slower 20-80% edge of the differential output in benches/sel2_cell.sp.
 
 ## Ports
 
@@ -8,12 +8,12 @@ VDD reaches no device, so its pin is a lone Metal3 box at the top edge that keep
 
 | Port | Metal | Position (um, cell origin) |
 | --- | --- | --- |
-| OUTP, OUTN | Metal2, 0.5 um wide | right edge x = 53.0, y = 43.0 and 46.0 |
-| LP, LN | Metal3, 0.5 um wide | top edge y = 48.0, x = -0.13 and 1.87 |
-| AP, AN, BP, BN, SP, SN, VBN | Metal2 | left edge x = -6.0 |
+| OUTP, OUTN | Metal2, 0.5 um wide | right edge x = 53.0, y = 100.6 and 103.6 |
+| LP, LN | Metal3, 0.5 um wide | top edge y = 105.6, x = -0.13 and 1.87 |
+| AP, AN, BP, BN, SP, SN, VBNL | Metal2 | left edge x = -6.0 |
 | VSS | Metal1 | left ptap column |
 
-The cell is 59.0 by 48.0 um (2833.8 um2 from `signoff run signoff/sel2.toml`).
+The cell is 59.0 by 105.6 um (6232.2 um2 from `signoff run signoff/sel2.toml` at a914036). It was 59.0 by 48.0 um (2833.8 um2) with four tail rows on VBN, before the tail moved to its own line at a quarter of the density for the clock path's level plan. The figures below are from that drawing.
 
 ## LVS
 
