@@ -17,7 +17,7 @@
 * stack keeps its tail node up. With the clock held, the off clock device's VGS is the clock's low
 * level less that node: with a 0.25 V master shift the node sat at 0.09 to 0.17 V, the off device
 * carried up to 0.9 mA against the held state, and the master lost it at 100 C with the clock low.
-* At 0.05 V it carries 0.45 mA at most, and the held master takes 0.17 mA or more to flip.
+* At 0.05 V it carries 0.47 mA at most, and the held master takes 0.16 mA or more to flip.
 xrtopm VDD TOPM VSS rppd w={wmlevel} l={lmlevel}  $ 0.05 V at 0.9 of the master's tail
 xrtops VDD TOPS VSS rppd w={wslevel} l={lslevel}  $ 0.05 V at 0.9 of the slave's tail
 
@@ -37,11 +37,11 @@ xmcn XM CKN TM VSS sg13_lv_nmos w=60u l=0.13u ng=12  $ triode when on; narrow en
 xmt TM VBN VSS VSS sg13_lv_nmos w={16u*imaster/100u} l=0.5u ng={8*imaster/100u}  $ 60 units, 6 mA
 
 * M, the master's outputs shifted down for the selector
-* The selector's select pair saturates only with M high about 0.28 V below VDD at 1.14 V and
-* 0 C, where the master's own stack holds its state at 100 C only from 0.05 V. A shift in the
-* master's loads moves both together, so M is taken through a resistor that carries a small
-* constant current, and the capacitor across it passes the edges. M is DC-coupled and holds
-* with the clock stopped. Both resistors are rppd, so the shift follows the loads.
+* The selector's select pair saturates with 50 mV to spare at 1.14 V and 0 C only with M high
+* about 0.3 V below VDD, while the master holds its state at 100 C only with its own outputs
+* 0.05 V below VDD. A shift in the master's loads moves both together, so M is taken through a
+* resistor that carries a small constant current, and the capacitor across it passes the edges.
+* M stays DC-coupled and holds with the clock stopped. The resistor is rppd, as the loads are.
 xrlp XP MP VSS rppd w=1u l=14.8192u  $ 3.9 kohm: 0.24 V at the bleed's 61 uA at tt
 xrln XN MN VSS rppd w=1u l=14.8192u  $ 3.9 kohm: 0.24 V at the bleed's 61 uA at tt
 xclp XP MP cap_cmim w=18u l=18u  $ 0.49 pF: the eye at ss_bcs_cold wants more, 12.5 GHz division at ss_hot less

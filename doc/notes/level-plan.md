@@ -16,7 +16,7 @@ The select pair's drain sits a VGS of the data pair below the latch output's hig
 
 The off side of a resistive load carries no current, so every node on it, a tap included, sits at the same high level. No shift in the master's own loads can give the selector a lower level than the master's cross pair sees.
 
-Where two margins share a node, their sum does not depend on that node's level. For the selector, the select pair's margin plus its tail's margin is the data pair's source level less the select pair's overdrive and the tail's VDS,sat. With the select pair saturated, that sum was 9 to 15 mV past both rules at ss_cold and 6 to 11 at ss_bcs_cold, and -18 mV at ss_hot, with the tail on VBN.
+Where two margins share a node, their sum does not depend on that node's level. For the selector, the select pair's margin plus its tail's margin is the data pair's source level less the select pair's overdrive and the tail's VDS,sat. With the select pair saturated by a shift alone and the tail on VBN, that sum read -16 to -21 mV past both rules at ss_cold, -23 at ss_bcs_cold and -42 at ss_hot (`python3 -m bayside.headroom` on the first shift network, 0.55 to 0.7 kohm with 0.2 mA bleeds). With the tail at a quarter of VBN's density it read 9 to 15 mV at ss_cold, 6 to 11 at ss_bcs_cold and -18 at ss_hot, so no shift alone meets both rules at every corner.
 
 ## Routes priced
 
@@ -24,11 +24,11 @@ Each route was priced on the hold at 100 C, division at 12.5 GHz at ss_hot, wher
 
 | Route | Hold at 100 C | 12.5 GHz at ss_hot | Timing | Power | Result |
 | --- | --- | --- | --- | --- | --- |
-| Tail-less master, its clock pair to VSS | the off clock device's VGS is the clock's low level, 0.56 V or more at ss_cold from ckbuf_in, whose own tail node sits at 0.33 V with its on device 0.24 V above it; cut off needs 0.3 V or less at ff and 100 C | not priced | not priced | the master's current set by the clock's high level, not a tail | out of reach: ckbuf_in's input swing of 0.25 V does not switch its own pair fully (its off device carries 0.37 mA at ss_cold and 0.78 mA at ff_low_hot), so its low level cannot reach 0.3 V |
+| Tail-less master, its clock pair to VSS | the off clock device's VGS is the clock's low level, 0.56 V or more at ss_cold from ckbuf_in, whose own tail node sits at 0.33 V with its on device 0.24 V above it; cut off needs 0.3 V or less at ff and 100 C | not priced, the hold already fails | not priced, the hold already fails | the master's current set by the clock's high level, not a tail | out of reach: ckbuf_in's input swing of 0.25 V does not switch its own pair fully (its off device carries 0.37 mA at ss_cold and 0.78 mA at ff_low_hot), so its low level cannot reach 0.3 V |
 | The master's cross pair fed from a tap of its loads | no change: a tap on the off side sits at the same high level | a smaller regenerating swing | none | none | gives nothing |
-| A shift that falls with temperature | holds if the shift is 0.05 to 0.1 V at 100 C | as today | as today | a shift of 0.25 V at 0 C and 0.05 V at 100 C from the master's 6 mA needs a resistor whose value falls by 5 times, or about 12 mA more at 0 C through a fixed one | out of reach: rsil rises by 31% over 100 K and rppd by about 10% |
-| M taken through a resistor with a small constant current and a capacitor across it (built) | the master is unchanged | divides, 178 to 244 mV of M | edges land 24 to 56 ps into the half period | 0.15 mW for two 61 uA bleeds | built |
-| The selector's tail on a line of a quarter of VBN's density (built) | none | none | none | 0.03 mW for the line, 0.17 mW for 2.06 mA in place of 1.91 at tt | built, adds 30 to 35 mV to the tail |
+| A shift that falls with temperature | holds if the shift is 0.05 to 0.1 V at 100 C | as before | as before | a shift of 0.25 V at 0 C and 0.05 V at 100 C from the master's 6 mA needs a resistor whose value falls by 5 times, or about 12 mA more at 0 C through a fixed one | out of reach: rsil rises by 31% over 100 K, the wrong way, and rppd moves by about 10% over every corner |
+| M taken through a resistor with a small constant current and a capacitor across it (built) | the master is unchanged | divides, 178 to 244 mV of M | edges land 23 to 59 ps into the half period | 0.15 mW for two 61 uA bleeds | built |
+| The selector's tail on a line of a quarter of VBN's density (built) | none | none | none | 0.04 mW for the line's 31 uA, 0.13 mW for the selector's 2.04 mA at tt in place of 1.93 | built, adds 30 to 35 mV to the tail |
 | The selector's data pairs at L = 0.2 um, whose threshold is about 60 mV lower | none | none | not run | none | adds about 45 mV to the select pair, but the rise at ss_hot went from 35.9 to 40.5 ps |
 
 The shift network costs the master almost nothing in load: the selector's gates were on the master's outputs before, and now the same gates sit behind the capacitor.
@@ -78,7 +78,7 @@ The release run at 38d3314 (`signoff run signoff/bayside_mux.toml --release`, se
 | div2 hold, worst over the six corners | 304.24 mV | 283.39 mV |
 | Model's long eye at ss_bcs_cold | 267.89 mV | 250.21 mV |
 
-The hold at tt at 100 C and at ss and ff with bcs passives at 1.14 V and 100 C reads 209.48 mV at least (`signoff run signoff/bayside_mux_hold.toml` at a914036, 219.70 before). `make crossings` at a914036 met every row at the eight crossings, with the eye at 281.28 mV at least, 0 bit errors in both phases, the hold at 209.48 mV and division at 2, 5, 10 and 12.5 GHz at every one (32 of 32 points); the retimed edges land 23 to 59 ps into the selector's half period there (`python3 -m bayside.timing` at the crossings, margin 23 ps at ss_bcs_hot), and 31 to 57 ps at tt, ss_hot, ss_cold and ff_cold (`make timing`). The selector's own row reads 62.47 ps at ss_hot (`signoff run signoff/sel2.toml` at a914036, 61.7 before), and the selector is 6232.2 um2, from 2833.8. The model's long eye at ss_bcs_cold has almost no margin left, because the model reads 11% under the transistors there.
+The hold at tt at 100 C and at ss and ff with bcs passives at 1.14 V and 100 C reads 209.48 mV at least (`signoff run signoff/bayside_mux_hold.toml` at a914036, 219.70 before). `make crossings` at a914036 met every row at the eight crossings, with the eye at 281.28 mV at least, 0 bit errors in both phases, the hold at 209.48 mV and division at 2, 5, 10 and 12.5 GHz at every one (32 of 32 points); the retimed edges land 23 to 59 ps into the selector's half period there (`python3 -m bayside.timing` at the crossings, margin 23 ps at ss_bcs_hot), and 31 to 57 ps at tt, ss_hot, ss_cold and ff_cold (`make timing`). `make div2-probe` on the built design puts the master's off clock device at 0.12 to 0.47 mA with the clock held low at 100 C and at ss_hot, and the held master takes 0.16 to 0.54 mA to flip, least at ss with bcs passives at 1.14 V and 100 C (0.11 to 0.45 mA and 0.17 to 0.55 mA at 8cfe1b4). The selector's own row reads 62.47 ps at ss_hot (`signoff run signoff/sel2.toml` at a914036, 61.7 before), and the selector is 6232.2 um2, from 2833.8. The model's long eye at ss_bcs_cold has almost no margin left, because the model reads 11% under the transistors there.
 
 The duty-cycle bench opened its record at 1.5 ns. The shift's capacitor starts from the held state and settles through the resistor with a time constant of about 2.1 ns, so the select crossings sat off centre over the record. In the release run of attempt 6 (feef4e9) sample 8 read 4.798 ps: its high pulses were 14.7 ps longer than its low ones at 0.84 ns and 7.4 ps at 3.44 ns, converging geometrically toward about 4 ps, that is 2 ps of distortion. The record now opens at 9.5 ns, and the built sizing reads 2.177 ps for that sample (`signoff sim signoff/bayside_mux.toml dcd --corner tt --samples 10` at a914036 with the bench of 38d3314, and the release run at 38d3314).
 
