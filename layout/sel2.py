@@ -10,12 +10,11 @@ import draw  # noqa: E402
 FINGER = 2.0
 PAIR_FINGERS = 82
 TAIL_FINGERS, TAIL_ROWS = 40, 16
-SELECT_LENGTH, DATA_LENGTH, TAIL_LENGTH = 0.13, 0.13, 0.5
+PAIR_LENGTH, TAIL_LENGTH = 0.13, 0.5
 ORDER = "ABBA" * 10
 
 # row widths: each finger adds its length and 0.38 um of contacted diffusion
-SELECT_WIDTH = round(PAIR_FINGERS * (SELECT_LENGTH + 0.38) + 0.3, 3)
-DATA_WIDTH = round(PAIR_FINGERS * (DATA_LENGTH + 0.38) + 0.3, 3)
+PAIR_WIDTH = round(PAIR_FINGERS * (PAIR_LENGTH + 0.38) + 0.3, 3)
 TAIL_WIDTH = round(TAIL_FINGERS * (TAIL_LENGTH + 0.38) + 0.3, 3)
 
 # rows from the bottom: the tail rows, then the select, A and B pairs
@@ -25,8 +24,8 @@ SELECT_Y = round(TAIL_ROWS * TAIL_PITCH, 3)
 A_Y, B_Y = SELECT_Y + PAIR_PITCH, SELECT_Y + 2 * PAIR_PITCH
 TOP_STRIP_Y = SELECT_Y + 3 * PAIR_PITCH
 
-# tail centred under the select row, all pair rows from x = 0
-TAIL_X = round((SELECT_WIDTH - TAIL_WIDTH) / 2, 2)
+# tail centred under the pair rows
+TAIL_X = round((PAIR_WIDTH - TAIL_WIDTH) / 2, 2)
 
 # pair row heights above its strip
 # The drain lines run on Metal3 at the edges of the active, and the gate lines are lifted clear
@@ -38,10 +37,10 @@ LINES = (2.9, 4.2)
 DRAIN_WIDTH = 0.5
 GATE_LINES = (5.6, 6.3)
 
-# ring, left pins and rails at the right of the widest row
+# ring, left pins and rails at the right
 LEFT_EDGE = -6.0
 RING_LEFT = (-4.0, -3.2)
-RING_RIGHT = (round(DATA_WIDTH + 1.28, 3), round(DATA_WIDTH + 2.08, 3))
+RING_RIGHT = (round(PAIR_WIDTH + 1.28, 3), round(PAIR_WIDTH + 2.08, 3))
 VBNL_X = -2.0
 RAIL_WIDTH, RAIL_PITCH = 1.0, 1.6
 RAIL_NETS = ("tail", "sa", "OUTN", "sb", "OUTP")
@@ -110,14 +109,14 @@ def gate_groups():
     return groups
 
 
-def pair_row(y, length, source, drains, gates):
-    """One interdigitated pair of the given gate length above the strip at y.
+def pair_row(y, source, drains, gates):
+    """One interdigitated pair above the strip at y.
 
     drains and gates map the finger letters to nets. A's drains take the lower line and its gates
     the lower gate line.
     """
     strip(y)
-    device = canvas.mos(0.0, y + PAIR_ACTIVE, FINGER, length, PAIR_FINGERS)
+    device = canvas.mos(0.0, y + PAIR_ACTIVE, FINGER, PAIR_LENGTH, PAIR_FINGERS)
     stripes = device.stripes
 
     # common source: outer and odd stripes down to a bar with a Metal2 strap
@@ -206,9 +205,9 @@ if __name__ == "__main__":
     canvas.label("VBNL", "Metal2", LEFT_EDGE, pads[0] - 0.15, LEFT_EDGE + 0.5, pads[0] + 0.15)
 
     # select, A and B pairs; B's lines swap so that each output sees both heights
-    pair_row(SELECT_Y, SELECT_LENGTH, "tail", {"A": "sa", "B": "sb"}, {"A": "SN", "B": "SP"})
-    pair_row(A_Y, DATA_LENGTH, "sa", {"A": "OUTN", "B": "OUTP"}, {"A": "AP", "B": "AN"})
-    pair_row(B_Y, DATA_LENGTH, "sb", {"A": "OUTP", "B": "OUTN"}, {"A": "BN", "B": "BP"})
+    pair_row(SELECT_Y, "tail", {"A": "sa", "B": "sb"}, {"A": "SN", "B": "SP"})
+    pair_row(A_Y, "sa", {"A": "OUTN", "B": "OUTP"}, {"A": "AP", "B": "AN"})
+    pair_row(B_Y, "sb", {"A": "OUTP", "B": "OUTN"}, {"A": "BN", "B": "BP"})
     strip(TOP_STRIP_Y)
     ring()
 

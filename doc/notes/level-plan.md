@@ -51,7 +51,7 @@ Attempts 1 to 5 were run with `signoff sim` on a scratch configuration that is t
 | 10 | 3.6 kohm, 0.34 pF | tail line at 31.25 uA | 36.31 ps | 270.1 mV | not run | not run |
 | 11 | 3.9 kohm, 0.49 pF (built) | tail line at 31.25 uA | 35.78 ps | 281.3 mV | divides, 197 mV | 48.13 mW |
 
-Attempts 1 to 3 show that the data pairs at 0.2 um slow the selector's output, not the shift. Attempt 1's capacitor with its 0.6 kohm stopped the divider at 12.5 GHz. Attempt 6, the first release run of the level plan, missed the eye row at ss with bcs passives at 0 C (246.3 mV against 250), and the selector's own row (67.07 ps against 65 at ss_hot). At that corner the eye follows the selector's current, through the swing that it gives the predriver at rsil's lowest value, and the select edge that the capacitor passes (attempts 7 to 11). The drawn cell of cd0b783 on VBN carries less current under the shifted M than it did before, and reads lower still (attempt 7). Magic's extraction of the 16-row tail gives one dummy finger of the select row 171 um2 of source area and 1.70 mm of perimeter on the tail net, beside the 243 um2 that the tail's own fingers carry, and a dummy of each data row 65 um2 on its common source. The tail rows hold no diffusion on that net besides the fingers' own. With the three dummies' areas zeroed in a copy of the merged netlist, attempt 6 read 263.7 mV and 35.82 ps, and with the schematic selector 295.4 mV and 35.49 ps. The drawn cell of cd0b783 gets 86 um2 and 0.64 mm on the same dummy. The extraction is signoff's, so every row runs on it as it is.
+Attempts 1 to 3 show that the data pairs at 0.2 um slow the selector's output, not the shift. Attempt 1's capacitor with its 0.6 kohm stopped the divider at 12.5 GHz. Attempt 6, the first release run of the level plan, missed the eye row at ss with bcs passives at 0 C (246.3 mV against 250), and the selector's own row (67.07 ps against 65 at ss_hot). At that corner the eye follows the selector's current, through the swing that it gives the predriver at rsil's lowest value, and the select edge that the capacitor passes (attempts 7 to 11). The drawn cell of cd0b783 on VBN carries less current under the shifted M than it did before, and reads lower still (attempt 7). Magic's extraction of the 16-row tail gives one dummy finger of the select row 171 um2 of source area and 1.70 mm of perimeter on the tail net, beside the 243 um2 that the tail's own fingers carry, and a dummy of each data row 65 um2 on its common source. The tail rows hold no diffusion on that net besides the fingers' own. With the three dummies' areas zeroed in a copy of the merged netlist, attempt 6 read 263.7 mV and 35.82 ps, and with the schematic selector 295.4 mV and 35.49 ps. The drawn cell of cd0b783 gets 86 um2 and 0.64 mm on the same dummy. The extraction is signoff's, so every row runs on it as it is (see the design note on the eye at ss_bcs_cold on the extracted selector).
 
 ## Result
 
@@ -80,6 +80,6 @@ The release run at 38d3314 (`signoff run signoff/bayside_mux.toml --release`, se
 
 The hold at tt at 100 C and at ss and ff with bcs passives at 1.14 V and 100 C reads 209.48 mV at least (`signoff run signoff/bayside_mux_hold.toml` at a914036, 219.70 before). `make crossings` at a914036 met every row at the eight crossings, with the eye at 281.28 mV at least, 0 bit errors in both phases, the hold at 209.48 mV and division at 2, 5, 10 and 12.5 GHz at every one (32 of 32 points); the retimed edges land 23 to 59 ps into the selector's half period there (`python3 -m bayside.timing` at the crossings, margin 23 ps at ss_bcs_hot), and 31 to 57 ps at tt, ss_hot, ss_cold and ff_cold (`make timing`). `make div2-probe` on the built design puts the master's off clock device at 0.12 to 0.47 mA with the clock held low at 100 C and at ss_hot, and the held master takes 0.16 to 0.54 mA to flip, least at ss with bcs passives at 1.14 V and 100 C (0.11 to 0.45 mA and 0.17 to 0.55 mA at 8cfe1b4). The selector's own row reads 62.47 ps at ss_hot (`signoff run signoff/sel2.toml` at a914036, 61.7 before), and the selector is 6232.2 um2, from 2833.8. The model's long eye at ss_bcs_cold has almost no margin left, because the model reads 11% under the transistors there.
 
-The duty-cycle bench opened its record at 1.5 ns. The shift's capacitor starts from the held state and settles through the resistor with a time constant of about 2.1 ns, so the select crossings sat off centre over the record. In the release run of attempt 6 (feef4e9) sample 8 read 4.798 ps: its high pulses were 14.7 ps longer than its low ones at 0.84 ns and 7.4 ps at 3.44 ns, converging geometrically toward about 4 ps, that is 2 ps of distortion. The record now opens at 9.5 ns, and the built sizing reads 2.177 ps for that sample (`signoff sim signoff/bayside_mux.toml dcd --corner tt --samples 10` at a914036 with the bench of 38d3314, and the release run at 38d3314).
+The duty-cycle bench opened its record at 1.5 ns. The shift's capacitor starts from the held state and settles through the resistor with a time constant of about 2.1 ns, so the select crossings sat off centre over the record. In the release run of attempt 6 (feef4e9) sample 8 read 4.798 ps: its high pulses were 14.7 ps longer than its low ones at 0.84 ns and 7.4 ps at 3.44 ns, converging geometrically toward about 4 ps, that is 2 ps of distortion. The record now opens at 9.5 ns (see the design note on the duty-cycle record), and the built sizing reads 2.177 ps for that sample (`signoff sim signoff/bayside_mux.toml dcd --corner tt --samples 10` at a914036 with the bench of 38d3314, and the release run at 38d3314).
 
 rsil loads in the clock path were not tried again: the level plan leaves the clock path's loads and currents as they were, and `make clock-rsil` at a914036 still prices a swing-holding bias at 6.24 mA and 7.49 mW more at tt.
