@@ -14,7 +14,7 @@ bayside-mux is a CML 2:1 serializer hard macro for the last stage of an optical-
 
 ## Results
 
-Every figure below comes from one release run, `signoff run signoff/bayside_mux.toml --release` at 38d3314, which printed SIGNOFF PASS, except those of the last row, which come from `signoff run signoff/bayside_mux_hold.toml` at a914036 on the same cells. The release run covers the specification's four corners and the crossings ss_bcs_cold and ff_wcs_hot, whose supplies, temperatures and passives are given in the datasheet (Operating conditions). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples. The model rows come from the real-number model, whose parameters that run fitted to block runs at each corner on the same netlists. The datasheet (Sources) names the run and files behind each of its figures.
+Every figure below comes from one release run, `signoff run signoff/bayside_mux.toml --release` at 55eeaec, which printed SIGNOFF PASS, except those of the last row, which come from `signoff run signoff/bayside_mux_hold.toml` at the same revision. The release run covers the specification's four corners and the crossings ss_bcs_cold and ff_wcs_hot, whose supplies, temperatures and passives are given in the datasheet (Operating conditions). In that run sel2, drv and dac are their extracted layouts with the fingers merged, and bias, the clock buffers, div2 and the latches are schematics. Mismatch rows use 10 fixed-seed samples. The model rows come from the real-number model, whose parameters that run fitted to block runs at each corner on the same netlists. The datasheet (Sources) names the run and files behind each of its figures.
 
 | Row of the specification | Limit | Result | Worst at | Netlists |
 | --- | --- | --- | --- | --- |
