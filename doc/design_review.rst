@@ -293,7 +293,7 @@ marked as such.
        master's loads moves nothing, because the off side of a resistive
        load carries no current.
      - The design note on the level plan, with the arithmetic from ``make
-       headroom`` and eleven recorded attempts.
+       headroom`` and fourteen recorded attempts.
    * - F2
      - The selector's select and tail margins sum to less than two rules
        need at the slow corners.
@@ -314,9 +314,9 @@ marked as such.
      - rsil's spread would use up the timing window.
      - serious
      - The clock path keeps rppd, so the landing window is as before.
-     - ``python3 -m bayside.timing``: the retimed edges land 23 to 59 ps
-       into the selector's half period at the eight crossings and 31 to 57
-       ps at tt, ss_hot, ss_cold and ff_cold.
+     - ``python3 -m bayside.timing`` on the cells of a914036: the retimed
+       edges land 23 to 59 ps into the selector's half period at the eight
+       crossings and 31 to 57 ps at tt, ss_hot, ss_cold and ff_cold.
    * - F5
      - Once every cell is drawn, the circuit faults can't be built as
        planned.

@@ -64,9 +64,9 @@ signoff's own table and `spec/values.csv` label every row "schematic" (its table
 
 The command bench `model` (`bayside/model_bench.py`) runs the block simulations through signoff's header and netlists at the corner that it is called for, so that sel2, drv and dac are their extractions. It fits the parameters into its own run folder, builds the model once and measures its eye with the same eye code as the transistor benches, over PRBS7 and PRBS15 at 10 Gb/s and PRBS7 at 12.5 Gb/s. Where the block run at 12.5 GHz does not divide, or its retimed data do not land on whole periods of M, the 12.5 Gb/s eye reads 0. `make prbs-12g5` compares that eye with the transistors at tt and ss_hot.
 
-The datasheet (Eye) gives the model's eye beside the transistors' at every corner. In the release run the model read under the transistors at tt, ss_cold, ff_cold and ss_bcs_cold, and over them at ff_wcs_hot and at ss_hot, where the selector's select edge is slowest.
+The datasheet (Eye) gives the model's eye beside the transistors' at every corner. In the release run at 55eeaec the model read under the transistors at tt, ss_cold, ff_cold and ss_bcs_cold, and over them at ff_wcs_hot and at ss_hot, where the selector's select edge is slowest.
 
-The macro has no logic. No logic bench, flow, slack row or logic fault is built, and the model is its only behavioural view. The model's PRBS15 eyes at tt and at ss_bcs_cold below were drawn by `make eye-model` from the records of the release run.
+The macro has no logic. No logic bench, flow, slack row or logic fault is built, and the model is its only behavioural view. The model's PRBS15 eyes at tt and at ss_bcs_cold below were drawn by `make eye-model` from the records of the release run at 38d3314, whose model figures the run at 55eeaec repeated value for value.
 
 ![Model eye at tt](eye_model_tt.png) ![Model eye at ss_bcs_cold](eye_model_ss_bcs_cold.png)
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first release run of the level plan (feef4e9) missed the eye row at ss_bcs_cold with 246.3 mV against 250, and the selector's own row at ss_hot with 67.07 ps against 65. The same design with the selector as its schematic had read 294.1 mV and 35.59 ps of rise at ss_hot.
+The first release run of the level plan (feef4e9) missed the eye row at ss_bcs_cold with 246.3 mV against 250, and the selector's own row at ss_hot with 67.07 ps against 65. The same design with the selector as its schematic read 295.4 mV and 35.49 ps of rise at ss_hot (`signoff sim` on a scratch configuration without the selector's extraction).
 
 ## Cause
 

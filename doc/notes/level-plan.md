@@ -35,7 +35,7 @@ The shift network costs the master almost nothing in load: the selector's gates 
 
 ## Attempts
 
-Attempts 1 to 5 were run with `signoff sim` on a scratch configuration that is the project's with the selector as its schematic, drv and dac extracted. Attempts 6 to 11 ran with the selector drawn and extracted as it is now, its tail in 16 rows. The margins come from `python3 -m bayside.headroom` on schematics. The shift is the bleed current times the resistor.
+Attempts 1 to 5 were run with `signoff sim` on a scratch configuration that is the project's with the selector as its schematic, drv and dac extracted. Attempts 6 to 14 ran with the selector drawn and extracted, its tail in 16 rows as now, except attempt 7 (the drawn cell of cd0b783) and attempt 8 (8 rows). The margins come from `python3 -m bayside.headroom` on schematics. The shift is the bleed current times the resistor.
 
 | Attempt | Shift network | Selector | Rise at ss_hot | Eye at ss_bcs_cold | div2 at 12.5 GHz, ss_hot | Power at tt |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -49,9 +49,12 @@ Attempts 1 to 5 were run with `signoff sim` on a scratch configuration that is t
 | 8 | as 6 | tail of 640 um in 8 rows at half the unit density, 56 uA | 37.58 ps | 252.8 mV | not run | not run |
 | 9 | 3.6 kohm, 0.49 pF | as 6 | 36.90 ps | 260.5 mV | not run | not run |
 | 10 | 3.6 kohm, 0.34 pF | tail line at 31.25 uA | 36.31 ps | 270.1 mV | not run | not run |
-| 11 | 3.9 kohm, 0.49 pF (built) | tail line at 31.25 uA | 35.78 ps | 281.3 mV | divides, 197 mV | 48.13 mW |
+| 11 | 3.9 kohm, 0.34 pF | tail line at 31.25 uA | 36.66 ps | 267.3 mV | not run | not run |
+| 12 | 3.9 kohm, 0.41 pF | tail line at 31.25 uA | 36.15 ps | 275.2 mV | divides, 227 mV | not run |
+| 13 | 3.8 kohm, 0.41 pF | tail line at 30 uA | 36.51 ps | 268.2 mV | divides, 230 mV | not run |
+| 14 | 3.9 kohm, 0.49 pF (built) | tail line at 31.25 uA | 35.78 ps | 281.3 mV | divides, 197 mV | 48.15 mW (release run at 38d3314) |
 
-Attempts 1 to 3 show that the data pairs at 0.2 um slow the selector's output, not the shift. Attempt 1's capacitor with its 0.6 kohm stopped the divider at 12.5 GHz. Attempt 6, the first release run of the level plan, missed the eye row at ss with bcs passives at 0 C (246.3 mV against 250), and the selector's own row (67.07 ps against 65 at ss_hot). At that corner the eye follows the selector's current, through the swing that it gives the predriver at rsil's lowest value, and the select edge that the capacitor passes (attempts 7 to 11). The drawn cell of cd0b783 on VBN carries less current under the shifted M than it did before, and reads lower still (attempt 7). Magic's extraction of the 16-row tail gives one dummy finger of the select row 171 um2 of source area and 1.70 mm of perimeter on the tail net, beside the 243 um2 that the tail's own fingers carry, and a dummy of each data row 65 um2 on its common source. The tail rows hold no diffusion on that net besides the fingers' own. With the three dummies' areas zeroed in a copy of the merged netlist, attempt 6 read 263.7 mV and 35.82 ps, and with the schematic selector 295.4 mV and 35.49 ps. The drawn cell of cd0b783 gets 86 um2 and 0.64 mm on the same dummy. The extraction is signoff's, so every row runs on it as it is (see the design note on the eye at ss_bcs_cold on the extracted selector).
+Attempts 1 to 3 show that the data pairs at 0.2 um slow the selector's output, not the shift. Attempt 1's capacitor with its 0.6 kohm stopped the divider at 12.5 GHz. Attempt 6, the first release run of the level plan, missed the eye row at ss with bcs passives at 0 C (246.3 mV against 250), and the selector's own row (67.07 ps against 65 at ss_hot). At that corner the eye follows the selector's current, through the swing that it gives the predriver at rsil's lowest value, and the select edge that the capacitor passes (attempts 7 to 14). The drawn cell of cd0b783 on VBN carries less current under the shifted M than it did before, and reads lower still (attempt 7). Magic's extraction of the 16-row tail gives one dummy finger of the select row 171 um2 of source area and 1.70 mm of perimeter on the tail net, beside the 243 um2 that the tail's own fingers carry, and a dummy of each data row 65 um2 on its common source. The tail rows hold no diffusion on that net besides the fingers' own. With the three dummies' areas zeroed in a copy of the merged netlist, attempt 6 read 263.7 mV and 35.82 ps, and with the schematic selector 295.4 mV and 35.49 ps. The drawn cell of cd0b783 gets 86 um2 and 0.64 mm on the same dummy. The extraction is signoff's, so every row runs on it as it is (see the design note on the eye at ss_bcs_cold on the extracted selector).
 
 ## Result
 
