@@ -46,7 +46,8 @@ NOISE_FIGURES = ("noise_uv", "density_5g_nv", "band_low_hz", "band_high_hz", "rs
 PINS = [
     ("VDD, VSS", "supply", "1.14 to 1.26 V", "the only supply"),
     ("CKP, CKN", "input", "CML, each side from VDD to VDD - 0.25 V",
-     "10 GHz clock; it may be stopped or held in either phase, and div2 keeps its state"),
+     "10 GHz clock; it may be stopped or held in either phase with a full differential level, and div2 keeps its state. "
+     "With no differential (both pins at one level) div2 runs free and DCKP and DCKN keep toggling"),
     ("D0P, D0N, D1P, D1N", "input", "CML, as the clock", "5 Gb/s data, D0 leaves first"),
     ("OUTP, OUTN", "output", "50 ohm to VDD on chip", "10 Gb/s data into a 50 ohm line"),
     ("DCKP, DCKN", "output", "CML, about VDD - 0.25 V high", "5 GHz divided clock for the data source"),
@@ -225,9 +226,9 @@ def netlist_label(folder, cells):
     if not drawn:
         return "schematic", drawn
     if not schematic:
-        return "extracted layout", drawn
+        return "extracted layout, fingers merged", drawn
     names = ", ".join(drawn[:-1]) + f" and {drawn[-1]}" if len(drawn) > 1 else drawn[0]
-    return f"schematic, with {names} extracted", drawn
+    return f"schematic, with {names} extracted, fingers merged", drawn
 
 
 def at_corner(row, corner, source):
@@ -537,7 +538,10 @@ def compose(sources, found):
         "",
         f"Each row below gives the worst value of the sign-off run ({signoff_command(CONFIG, report)}, verdict {report['verdict']}) over the "
         "row's corners, conditions and mismatch samples. A row without a limit gives the range of its values. Rows marked model "
-        f"come from the real-number model, and the others from transistors, {label}.",
+        f"come from the real-number model, and the others from transistors, {label}."
+        + (" The extracted netlists have each set of parallel fingers merged into one multi-finger device, the form that the kit's "
+           "model takes for a drawn multi-finger device; simulated with one device a finger, as Magic writes it, the macro fails the "
+           "eye and edge rows at ss_hot." if found["drawn_in_run"] else ""),
         "",
     ]
     body = []
@@ -688,12 +692,12 @@ def generate(sources):
     rows = read_rows(sources, config)
     if missing := [name for name in EYE_ROWS if name not in rows]:
         raise SourceError(sources.config, f"has no row {', '.join(missing)}")
-    label, _ = netlist_label(sources.path(f"{RUN}/netlists"), config["cells"])
+    label, drawn_in_run = netlist_label(sources.path(f"{RUN}/netlists"), config["cells"])
     report = read_json(sources.path(f"{RUN}/report.json"))
     if "verdict" not in report:
         raise SourceError(sources.path(f"{RUN}/report.json"), "lacks the verdict")
     print("reading the trim sweep, swing sweep, noise, currents, the 12.5 Gb/s run and drawn cells")
-    found = {"rows": rows, "label": label, "corners": corners_table, "report": report, "trim": read_trim(sources),
+    found = {"rows": rows, "label": label, "drawn_in_run": drawn_in_run, "corners": corners_table, "report": report, "trim": read_trim(sources),
              "swing": read_swing(sources), "noise": read_noise(sources), "currents": read_currents(sources), "drawn": read_drawn(sources),
              "fast": read_fast(sources),
              "pending": read_pending(sources)}

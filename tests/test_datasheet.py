@@ -91,7 +91,9 @@ def test_complete_sources_give_the_expected_figures(tree):
     assert "| at least 20 mV | 24.85 mV | ss_hot sample 1 |" in text
     assert "| at least 150 mV (stretch) | 0 mV | ss_hot | model |" in text
     assert "| eye_model_typical | Differential eye height at 10 Gb/s over the PRBS7 record, typical corner, model | none (stretch) | 410 mV | tt | model |" in text
-    assert "schematic, with sel2, drv and dac extracted |" in text
+    assert "schematic, with sel2, drv and dac extracted, fingers merged |" in text
+    assert "simulated with one device a finger, as Magic writes it, the macro fails the eye and edge rows at ss_hot." in text
+    assert "With no differential (both pins at one level) div2 runs free and DCKP and DCKN keep toggling |" in text
 
     # check the model beside the transistors
     assert "| tt | 425.89 | 410 | 0.963 | 402 | 0.944 |" in text

@@ -33,7 +33,7 @@ Every figure below comes from one release run, `signoff run signoff/bayside_mux.
 | Eye over PRBS7 at 10 Gb/s, tt | none (stretch) | 399.22 mV | tt | model |
 | Eye over PRBS7 at 12.5 Gb/s, every corner | at least 150 mV (stretch) | missed, 0 mV (div2 divides the rate there but the latches do not retime it, and the transistors fail there too). 283.29 mV at the other corners' worst, ss_bcs_cold | ss_hot | model |
 | Model against transistors, PRBS7 eye at tt (goal) | at most 15% (aim 5%) | 7.31%: 399.22 mV against 430.70 mV | tt | model and schematic, with sel2, drv and dac extracted |
-| div2 holds M with the clock stopped or held, 100 ns (the project's own row), at all six corners | at least 150 mV | 283.39 mV | ss_bcs_cold, clock stopped high | schematic, with sel2, drv and dac extracted |
+| div2 holds M with the clock stopped or held in either phase, 100 ns (the project's own row), at all six corners | at least 150 mV | 283.39 mV | ss_bcs_cold, clock stopped high | schematic, with sel2, drv and dac extracted |
 | The same at tt at 100 C and at ss and ff with bcs passives at 1.14 V and 100 C | at least 150 mV | 209.48 mV | ss with bcs passives at 1.14 V and 100 C, clock stopped high | schematic, with sel2, drv and dac extracted |
 
 The selector's lower clock pair, the select pair that M drives, is saturated with at least 50 mV to spare at 1.14 V and 0 C and at every other corner of `make headroom`. The rows and rules that are still open, such as the selector's tail rule at the slow corners and rsil loads in the clock path, are listed with their figures in `signoff/pending` and in the datasheet (Open items).
