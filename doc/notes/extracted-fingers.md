@@ -18,3 +18,14 @@ On the same revision at tt, `signoff sim signoff/bayside_mux.toml prbs --corner 
 | --- | --- | --- | --- | --- | --- |
 | Magic's, one device a finger | 440.13 mV | 23.66 ps | 23.47 ps | 48.54 mW | about 9 min |
 | fingers merged | 440.46 mV | 23.55 ps | 23.35 ps | 48.54 mW | 110 s |
+
+## The whole core as Magic writes it, at ss_hot
+
+The merge is also what the macro's figures need. At 698c718, a copy of `signoff/bayside_mux.toml` whose three `extracted` keys name Magic's own netlists (build/extracted/CELL.spice, which `make extract` leaves beside the merged ones) was run with `signoff sim COPY prbs --corner ss_hot`, in 30 min 37 s of one core:
+
+| Netlists of sel2, drv and dac | Eye | Rise | Fall | Bit errors | Power |
+| --- | --- | --- | --- | --- | --- |
+| Magic's, one device a finger | 182.49 mV | not timed | not timed | 0 of 133 | 40.91 mW |
+| fingers merged (the release run that the datasheet quotes) | 450.24 mV | 35.78 ps | 35.40 ps | 0 of 133 | 41.17 mW |
+
+With one device a finger the eye row misses its 250 mV, and the edge rows read as not measured, because the edge before the bit at 7.076 ns does not cross 20 and 80% of the settled levels. The datasheet therefore says which form its figures need.
